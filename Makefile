@@ -1,0 +1,58 @@
+# spurtrim-sar: 10-bit 2 MS/s SAR ADC with trimmed feedthrough cancellation
+
+SHELL := /bin/bash
+export TMPDIR := /tmp
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+JOBS ?= $(shell nproc)
+
+.PHONY: all convert logic generated check-generated unit logic-test signoff test pending clean
+
+# conversion at the typical corner
+all: convert
+
+convert: logic
+	signoff sim signoff/sar_adc.toml dc_sweep --corner $(CORNER) --out build/convert -j 1
+
+# logic netlist for the decks
+logic: build/logic/sar_logic.spice
+
+build/logic/sar_logic.v: rtl/sar_logic.sv flow/synth_logic.tcl
+	mkdir -p build/logic
+	yosys -q -c flow/synth_logic.tcl
+
+build/logic/sar_logic.spice: build/logic/sar_logic.v flow/logic_spice.tcl
+	tclsh flow/logic_spice.tcl build/logic/sar_logic.v $@
+
+# generated sources are committed; these rebuild and compare them
+generated:
+	tclsh spice/gen/cdac_array.tcl spice/cdac_array.spice
+
+check-generated:
+	mkdir -p build/generated
+	tclsh spice/gen/cdac_array.tcl build/generated/cdac_array.spice
+	diff -u spice/cdac_array.spice build/generated/cdac_array.spice
+
+# own tests
+unit:
+	tclsh tests/all.tcl
+
+logic-test: logic
+	tclsh tests/logic/run.tcl rtl
+	tclsh tests/logic/run.tcl gates
+
+# every configuration, whole
+signoff: logic
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: check-generated unit logic-test pending signoff
+
+clean:
+	rm -rf build
