@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all convert logic generated check-generated unit logic-test signoff test pending clean
+.PHONY: all convert logic generated check-generated unit logic-test signoff test pending plots reltol-check clean
 
 # conversion at the typical corner
 all: convert
@@ -53,6 +53,15 @@ pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 test: check-generated unit logic-test pending signoff
+
+# datasheet plots, from the last whole signoff run
+plots:
+	tclsh doc/plots/plots.tcl build/signoff/sar_adc
+
+# whole converter at ss_cold, timed, and against a tenfold tighter reltol
+reltol-check: logic
+	time signoff sim signoff/sar_adc.toml dc_sweep --corner ss_cold --out build/reltol/normal -j 1
+	time signoff sim signoff/sar_adc.toml dc_sweep_tight --corner ss_cold --out build/reltol/tight -j 1
 
 clean:
 	rm -rf build

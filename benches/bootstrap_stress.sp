@@ -46,11 +46,11 @@ let boost = 10
 set first = ( sampleb sampleb sample sampleb sample slow slow slow lateb lateb lateb vdda
 + vdda gate bottom bottom bottom bottom bottom gate gate pgate pgate pgate
 + sample gate vdda middle middle pulldelay pulldelay pulldelay pulldown
-+ pulldown pulldown middle pullstack pullstack pulldown sample pulldown )
++ pulldown pulldown middle pullstack pullstack pulldown pulldelay pulldown )
 set second = ( sample vdda vdda vss vss sampleb vdda vss slow vdda vss gate
 + top top sampleb vss lateb gate vin vin pgate top bottom sample
 + bottom middle middle sampleb vss sampleb vdda vss pulldelay
-+ vdda vss pulldown pulldelay vdda pullstack pullstack sample )
++ vdda vss pulldown sample vdda pullstack pullstack sample )
 
 * full-scale tone, then 0.2 V on one side and 1.6 V on the other
 foreach case 1 2

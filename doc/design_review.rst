@@ -72,10 +72,15 @@ marked as coming with those parts, which are not built yet and stand in ``signof
      - Corrected in the plan.
      - Nothing to run.
    * - C1
-     - PENDING
+     - The R4 fix tied the pull-downs' middle node to vin while tracking. The upper pull-down has its
+       gate at vdda, so at vin = 0.2 V it conducts and drains the boosted gate into vin. A hand run at
+       tt left the gate 0.88 V above vin and the main switch at 815 ohm instead of about 300 ohm.
      - serious
-     - PENDING
-     - PENDING
+     - The middle node is tied to vdda through a pfet on the inverse of sample, so the upper nfet stays
+       off at every input and sees at most vdda. The same run then gave 1.665 V of boost and 115 ohm.
+     - ``bootstrap`` prints the smallest boost at the end of tracking over a full-scale tone and DC
+       inputs of 0.2 V and 1.6 V, held to 1.2 V at every corner by the project row
+       ``bootstrap_boost``.
    * - C2
      - No row sampled a moving input. At ss_cold a transmission gate on a range line has under 0.1 V of
        overdrive near mid-scale, and a scratch run showed the line 100 mV away from a 0.99 MHz

@@ -38,8 +38,8 @@ xpgatestart pgate sample bottom bottom sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.2
 * The middle node goes to vdda while tracking, so the upper nfet stays off at any vin and sees
 * no more than vin across it. A tie to vin would turn it on at low inputs and drain the gate.
 * The upper nfet conducts only once the middle node is a threshold below vdda, so the middle
-* node is pulled down three gate delays after the bottom node. By then the bottom node has taken
-* the gate down with it, and the upper nfet never sees more than about 1.7 V at ss_cold.
+* node is pulled down two gate delays after the bottom node. By then the bottom node has taken
+* the gate down with it, and the upper nfet never sees more than about 1.6 V at ss_cold.
 xholdupper gate vdda middle middle sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8 um over 2 um: the middle node falls no faster than the gate, own p-well on the middle node
 xholdlower middle pulldown vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 um: gate fall under 0.3 ns
 xmiddletie middle sampleb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,11 +47,11 @@ xmiddletie middle sampleb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 a
 * late rise, early fall for the lower nfet
 * A nor of sample and its two-stage copy. A series nfet stack gated by sampleb would let the
 * middle node lift its floating inner node, and the lower gate with it, at every rising edge.
-* The copy drives the pfet at vdda, so the falling output does not kick it below vss.
-xpulldelayp pulldelay sampleb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpulldelayn pulldelay sampleb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpullfirstp pullstack pulldelay vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpullsecondp pulldown sample pullstack vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The falling output kicks the copy through the output pfet, so its inverter is sized to hold it.
+xpulldelayp pulldelay sampleb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 um over 1 um: keeps the kick under 0.1 V
+xpulldelayn pulldelay sampleb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpullfirstp pullstack sample vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpullsecondp pulldown pulldelay pullstack vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpullsamplen pulldown sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpulldelayedn pulldown pulldelay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

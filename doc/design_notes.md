@@ -7,3 +7,57 @@ Each entry is a design failure met while building the converter, with its cause 
 The range halves (hi4 and lo4, 16 units each) were first tied to vin through transmission gates with the pfet in a vdda well. A scratch run at ss_cold (one line with its 16 units into a 1.4 pF top plate, a 0.99 MHz tone of 0.9 V ± 0.7 V through 100 ohm, ngspice transient, schematic) showed the line up to 100 mV away from vin near 0.8 V. There both devices have under 0.1 V of overdrive, with the body effect on top, so the gate turns into a large resistor exactly where the tone is fastest. The error depends on the level and reaches the top plate scaled by about 32/512, which is far above the distortion budget.
 
 Fix: each range line is tied to vin by an nfet whose gate is that side's boosted gate from the bootstrap, so its Vgs stays near vdda over the whole range. The same scratch run with this nfet gave ±0.1 mV. The tri-stated range drivers come back through a delay of four inverters, so the line is never driven while its nfet is still on.
+
+## Boosted gate drained at low inputs (bootstrap)
+
+The node between the two hold pull-down nfets was first tied to vin while tracking, by an nfet gated from the boosted gate. The upper pull-down has its gate at vdda, so at vin = 0.2 V it had 1.6 V of Vgs and conducted. A hand run at tt (one bootstrap, eight main-switch fingers as load, vin = 0.2 V through 100 ohm, 125 ns of tracking) left the gate at 1.084 V, only 0.88 V above vin, and the main switch at 815 ohm. Current ran from vdda through the charge pfet, the boot capacitor, the pass pfet, the gate, the upper pull-down and the tie into vin.
+
+Fix: the middle node is tied to vdda through a pfet driven by the inverse of sample, so the upper nfet stays off at every input and never sees more than vdda. The same run then gave a gate of 1.865 V (1.665 V of boost) and 115 ohm. The bootstrap bench keeps this as a row (bootstrap_boost).
+
+## Bootstrap devices past 1.98 V (bootstrap)
+
+The first cut saw 3.4 V from gate to body on the nfets whose gate is boosted, because their body was at vss. These nfets now sit in isolated p-wells tied to the boot capacitor's bottom node, and the upper pull-down's body is its middle node, which needs deep n-well in layout. The main switch still sees vin plus vdda from gate to body, but across an inverted channel, which the stress bench does not count. The bottom node then dipped to -0.5 V at both sample edges, because the gate drew its charge from the boot capacitor while the bottom node was being released, and the pass pfet drained the top node into the falling gate. A second bottom pull-down on a delayed sample inverse and a pass pfet cut from 4 um to 1 um keep the dip under 0.1 V, with the gate still falling in 0.18 ns. A long-channel delay inverter was kicked from -0.6 V to 2.3 V by coupling, so its output node carries a 20 fF MIM load.
+
+## Comparator repeated its last decision (comparator)
+
+With a NAND set-reset latch driven straight from the StrongARM's latch nodes, +1 mV and -1 mV gave the same answer. The NAND gates load the two latch nodes unequally, depending on the state they hold. Identical inverters now sit between the latch nodes and a NOR latch, so both directions see the same load and decide in the same time.
+
+## Comparator offset above target (comparator)
+
+The first sizing gave an offset sigma of 5.5 mV over 4 samples at tt, because the latch devices were at minimum length and a 4 um tail gave the input pair a high overdrive, so the integration gain was low. The latch devices went to L = 0.3 um and the tail to W = 1 um. The comparator_offset bench then gave 2.83 mV over its 30 fixed-seed samples at tt.
+
+## Noise estimate at the wrong operating point (comparator)
+
+With clk held high, the DC solution of the StrongARM is its metastable point, with the input pair in triode (Vds of 25 mV), so .noise gave a meaningless figure. The noise bench now runs a frozen copy of the integration phase with the x nodes held at vdd - 0.25 V and the y nodes at vdda through 1 mH inductors (1 H stalled the transient with "timestep too small"). A .save line in the deck also emptied the noise plots, so the saves are made inside the control block and cleared before the noise analysis.
+
+## Logic larger than needed (sar_logic)
+
+The first synthesis gave 152 cells, because abc picked lpflow isolation cells and size-0 cells. Both are excluded in the synthesis script. Each N-side half is the complement of a P-side half at every step (n_lo = !p_hi, n_hi = !p_lo), so one flop and an inverter serve both. dout loads on its own gated clock at the edge of cycle 14, which removed ten multiplexers. Storing which halves were lowered and which were raised lets every array flop reset to 0, so dfrtp_1 replaced dfstp_1. The netlist now has 123 cells and 1506 transistors.
+
+## comp_clk left high in power-down (sar_logic)
+
+The clock-gate latch holds its last value if clk stops low, so comp_clk could stay high with rst_n low and the comparator would draw current. comp_clk is now the gated clock ANDed with rst_n, and the logic test stops the clock during reset to catch it.
+
+## Each whole-converter run simulated twice (dc_sweep)
+
+The first dc_sweep took 17 CPU minutes at tt. A deck with both a .tran card and a run command in its control block is simulated twice by ngspice in batch mode, once for the control block and again for the card. The control blocks of dc_sweep and range_tracking now end with quit.
+
+## Codes moved by a loose reltol (dc_sweep)
+
+To save time the whole-converter run was tried with reltol = 1e-3, with the other solver settings as now. At tt it gave 127 (0001111111) for -0.95 V where reltol = 1e-4 gave 173, so the third decision went the wrong way, and other points moved by up to 6 LSB. We did not trace which node's error flipped it. dc_sweep stays at reltol = 1e-4, with KLU and device bypass for speed, and dc_sweep_tight reruns it at 1e-5 to show the codes do not move.
+
+## Bootstrap terminal difference at ss_cold and ff_hot (bootstrap)
+
+After the fixes above the bootstrap bench still gave 2.020 V at ss_cold (gate to middle) and 2.133 V at ff_hot against the 1.98 V goal, with 1.916 V at tt. At ss_cold the upper hold nfet, whose gate is at vdda, only starts to conduct once the middle node is a threshold below vdda, while the boosted gate is still at vin plus the boost, so its drain-source sees vin + boost - vdda + Vt. At ff_hot a long-channel delay node was kicked 0.15 V past the rails by its own channel charge. The attempts, each run at the corners shown (signoff sim of the bootstrap bench, or the same deck by hand with the candidate circuit):
+
+| Attempt | Change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 1 | middle node pulled down two gate delays after the bottom node; delay inverter L 1 to 0.5 um into 40 fF | not run | 1.921 V | 2.201 V |
+| 2 | pass pfet 1 to 2 um, bottom pull-down 4 to 2 um, since the gate lagged the top node by 0.5 V | not run | 1.847 V | 2.164 V |
+| 3 | the series stack replaced by a NOR of sample and its delayed copy, driving one lower nfet, since the stack's inner node rose above vdda | not run | 1.814 V | 2.077 V |
+| 4 | NOR pfets swapped | 2.071 V | 1.873 V | not run, reverted |
+| final | attempt 3 with the delayed copy's inverter at 2/1 um, since the NOR output kicked it to -0.19 V | 1.890 V | 1.757 V | 2.069 V |
+
+tt and ss_cold now meet the goal. ff_hot still misses at 2.069 V, and the cause is common to every rail-to-rail node: at ff_hot vdda is itself 1.98 V, and each inverter output overshoots its rail by 20 to 90 mV at an edge (the first cut already had 22 node pairs above 1.96 V there, sampleb 2.023 V among them). Wider devices add coupling and holding strength in the same proportion, so the overshoot stays. The row stays open with its best figure.
+
+Note that the switch now opens 120 to 170 ps later, and the difference in that time between 0.2 V and 1.6 V inputs grew from about 28 ps to 53 ps at ss_cold. Grounding the bottom node first also shorts vin to ground for a moment through the input nfet, so a 1.6 V input through 100 ohm dips to 1.53 V at switch-off at ss_cold. dc_sweep and the feedthrough bench include this.
