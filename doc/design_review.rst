@@ -45,7 +45,8 @@ marked as coming with those parts, which are not built yet and stand in ``signof
      - serious
      - The node between the two pull-downs is tied while tracking. See C1 for the level it is tied to.
      - ``bootstrap`` prints the largest terminal difference of any bootstrap device, held to 1.98 V at
-       every corner by the project row ``bootstrap_stress``.
+       every corner by the project row ``bootstrap_stress``. It is met at tt and ss_cold and still
+       missed at ff_hot (2.069 V), where it stands in ``signoff/pending``.
    * - R5
      - With the held level in the middle of a code, the trim's average cannot resolve -78 dB.
      - moderate
@@ -65,7 +66,9 @@ marked as coming with those parts, which are not built yet and stand in ``signof
      - moderate
      - Every run is counted, faults aim at short benches, and the whole-converter run is timed at
        ss_cold with a reltol that leaves its codes unchanged against a tenfold tighter one.
-     - The CPU time of each bench in the README, and CI's total time.
+     - The CPU time of each bench in the README, and CI's total time. dc_sweep takes 966 CPU seconds
+       at ss_cold, over the 12 minutes planned, and dc_sweep_tight gave the same ten codes at
+       reltol = 1e-5 as dc_sweep at 1e-4 there.
    * - R8
      - Two slips in the budget arithmetic (1.06 mV total, and 0.5 fF against 1.4 pF is -69 dB).
      - minor
