@@ -44,7 +44,8 @@ xtlo4 lo4 gate vin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 
 * re-enable delay
 * The range drivers come back only after the boosted gate has fallen, or they would pull the top
-* plate through a main switch that is still closing. Four long inverters give about 1 ns at tt.
+* plate through a main switch that is still closing. Four inverters, three of them long, give
+* 0.46 to 1.05 ns, which is 0.21 ns (ff_hot) to 0.64 ns (ss_cold) after the gate is below 0.4 V.
 xd1p sample_1 sample vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xd1n sample_1 sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xd2p sample_2 sample_1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

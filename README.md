@@ -85,4 +85,4 @@ CPU time of one run of each bench, from the same signoff run with 8 cores and on
 | comparator_noise | .noise of the integration phase | 3 to 4 s |
 | planted fault | comparator_delay on the patched copy | 44 s |
 
-The whole signoff run took 16 min 53 s on 8 cores (76 CPU minutes). dc_sweep is over its 12-minute budget by about a third. It runs at reltol = 1e-4 with KLU and device bypass, because reltol = 1e-3 moved a code by 47 LSB (design notes). `make reltol-check` reran it at ss_cold with reltol = 1e-5 (dc_sweep_tight, 33 CPU minutes), and all ten codes were the same as at 1e-4: 41, 175, 310, 444, 579, 713, 848, 982, 17 and 1006.
+The whole signoff run took 16 min 53 s on 8 cores (76 CPU minutes). dc_sweep is over its 12-minute budget by about a third, and bootstrap and range_tracking are over the 1 minute planned for the other benches. It runs at reltol = 1e-4 with KLU and device bypass, because reltol = 1e-3 moved a code by 47 LSB (design notes). `make reltol-check` reran it at ss_cold with reltol = 1e-5 (dc_sweep_tight, 33 CPU minutes), and all ten codes were the same as at 1e-4: 41, 175, 310, 444, 579, 713, 848, 982, 17 and 1006.

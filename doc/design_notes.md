@@ -6,7 +6,7 @@ Each entry is a design failure met while building the converter, with its cause 
 
 The range halves (hi4 and lo4, 16 units each) were first tied to vin through transmission gates with the pfet in a vdda well. A scratch run at ss_cold (one line with its 16 units into a 1.4 pF top plate, a 0.99 MHz tone of 0.9 V ± 0.7 V through 100 ohm, ngspice transient, schematic) showed the line up to 100 mV away from vin near 0.8 V. There both devices have under 0.1 V of overdrive, with the body effect on top, so the gate turns into a large resistor exactly where the tone is fastest. The error depends on the level and reaches the top plate scaled by about 32/512, which is far above the distortion budget.
 
-Fix: each range line is tied to vin by an nfet whose gate is that side's boosted gate from the bootstrap, so its Vgs stays near vdda over the whole range. The same scratch run with this nfet gave ±0.1 mV. The tri-stated range drivers come back through a delay of four inverters, so the line is never driven while its nfet is still on.
+Fix: each range line is tied to vin by an nfet whose gate is that side's boosted gate from the bootstrap, so its Vgs stays near vdda over the whole range. The same scratch run with this nfet, its gate driven by a behavioural vin + 0.9 vdda, gave ±0.1 mV. With the real bootstrap, the range_tracking bench of the whole signoff run gives at most 0.010 mV (ss_cold) at the sampling instant. The tri-stated range drivers come back through a delay of four inverters. A scratch run of one bootstrap and one cdac_drivers at a 1.6 V input put that re-enable 0.64 ns (ss_cold), 0.34 ns (tt) and 0.21 ns (ff_hot) after the boosted gate has fallen below 0.4 V, so the margin is thinnest at ff_hot.
 
 ## Boosted gate drained at low inputs (bootstrap)
 
@@ -44,7 +44,7 @@ The first dc_sweep took 17 CPU minutes at tt. A deck with both a .tran card and 
 
 ## Codes moved by a loose reltol (dc_sweep)
 
-To save time the whole-converter run was tried with reltol = 1e-3, with the other solver settings as now. At tt it gave 127 (0001111111) for -0.95 V where reltol = 1e-4 gave 173, so the third decision went the wrong way, and other points moved by up to 6 LSB. We did not trace which node's error flipped it. dc_sweep stays at reltol = 1e-4, with KLU and device bypass for speed, and dc_sweep_tight reruns it at 1e-5 to show the codes do not move.
+To save time the whole-converter run was tried with reltol = 1e-3, with the other solver settings as now. At tt it gave 127 (0001111111) for -0.95 V where reltol = 1e-4 gave 173, so the third decision went the wrong way, and other points moved by up to 6 LSB. We did not trace which node's error flipped it. dc_sweep stays at reltol = 1e-4, with KLU and device bypass for speed, and dc_sweep_tight reruns it at 1e-5. At ss_cold all ten codes of the tight run (33 CPU minutes) equal those of dc_sweep at 1e-4.
 
 ## Bootstrap terminal difference at ss_cold and ff_hot (bootstrap)
 
