@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all convert logic generated check-generated unit logic-test signoff test pending plots reltol-check clean
+.PHONY: all convert logic layout generated check-generated unit logic-test signoff test pending plots reltol-check crossings clean
 
 # conversion at the typical corner
 all: convert
@@ -24,6 +24,16 @@ build/logic/sar_logic.v: rtl/sar_logic.sv flow/synth_logic.tcl
 
 build/logic/sar_logic.spice: build/logic/sar_logic.v flow/logic_spice.tcl
 	tclsh flow/logic_spice.tcl build/logic/sar_logic.v $@
+
+# drawn sampling core, GDS under build/ only
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/sampler_core.gds
+
+build/layout/sampler_core.gds: layout/sampler_core.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler_core.tcl </dev/null
 
 # generated sources are committed; these rebuild and compare them
 generated:
@@ -43,7 +53,7 @@ logic-test: logic
 	tclsh tests/logic/run.tcl gates
 
 # every configuration, whole
-signoff: logic
+signoff: logic layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) || status=1; \
@@ -52,7 +62,7 @@ signoff: logic
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: check-generated unit logic-test pending signoff
+test: check-generated unit logic-test layout pending signoff
 
 # datasheet plots, from the last whole signoff run
 plots:
@@ -62,6 +72,10 @@ plots:
 reltol-check: logic
 	time signoff sim signoff/sar_adc.toml dc_sweep --corner ss_cold --out build/reltol/normal -j 1
 	time signoff sim signoff/sar_adc.toml dc_sweep_tight --corner ss_cold --out build/reltol/tight -j 1
+
+# every block's shortest bench at the crossed corners, outside CI
+crossings: logic layout
+	signoff run sweeps/crossings.toml -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -30,7 +30,7 @@ xbootn vinn gaten sample vdda 0 bootstrap
 
 * their load, arrays at the initial state and trim code 0
 xcore vinp vinn topp topn gatep gaten 0 0 0 0 vdda 0 sampler_core
-xwires vinp vinn topp topn 0 top_plate_wires
+xwires topp topn 0 top_plate_wires
 xarrp topp hip7 hip6 hip5 hip4 hip3 hip2 hip1 hip0 lop7 lop6 lop5 lop4 lop3 lop2 lop1 lop0 lsp 0 cdac_array
 xdrvp vinp gatep sample 0 0 0 0 0 0 0 0 vdda vdda vdda vdda vdda vdda vdda vdda vdda
 + hip7 hip6 hip5 hip4 hip3 hip2 hip1 hip0 lop7 lop6 lop5 lop4 lop3 lop2 lop1 lop0 lsp vref vdda 0 cdac_drivers

@@ -5,7 +5,7 @@
 .param period=31.25n frame={16*period}
 .param tfirst=78.125n
 .param tstop={tfirst+11*frame+2*period}
-.param trim_code=10
+.param trim_code=8
 
 * differential inputs: warm-up, eight DC points, -1.40 V, +1.40 V
 .param vd0=-1.33 vd1=-1.33 vd2=-0.95 vd3=-0.57 vd4=-0.19 vd5=0.19 vd6=0.57 vd7=0.95 vd8=1.33
@@ -16,11 +16,13 @@
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vref vref 0 {vref}
+vclock_supply clock_supply 0 {vdd}
 
 * clock through a kit buffer, reset released between edges
+* The buffer has its own supply, so the vddd current is the logic's alone.
 vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 rclk clk_source clk_in 100
-xclkbuf clk_in 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
+xclkbuf clk_in 0 0 clock_supply clock_supply clk sky130_fd_sc_hd__clkbuf_4
 vrst rst_source 0 pwl(0 0 60n 0 60.1n {vdd})
 rrst rst_source rst_n 100
 vhold hold_test 0 0
@@ -84,7 +86,7 @@ cvalid valid 0 2f
 
 .control
 save v(dout_0) v(dout_1) v(dout_2) v(dout_3) v(dout_4) v(dout_5) v(dout_6) v(dout_7) v(dout_8) v(dout_9)
-save v(valid) v(vddd) v(inp_source) v(inn_source) i(vdda) i(vref)
+save v(valid) v(vddd) v(inp_source) v(inn_source) i(vdda) i(vref) i(vddd)
 run
 rusage time
 
@@ -96,6 +98,11 @@ meas tran i_vdda avg i(vdda) from=$&t_first to=$&t_last
 meas tran i_vref avg i(vref) from=$&t_first to=$&t_last
 let i_analog_ua = -(i_vdda + i_vref) * 1e6
 print i_analog_ua
+
+* logic supply over the same frames, a figure for the figure of merit
+meas tran i_vddd avg i(vddd) from=$&t_first to=$&t_last
+let i_logic_ua = -i_vddd * 1e6
+print i_logic_ua
 
 * codes, read half a cycle after each valid, and the input then
 let frame = 1

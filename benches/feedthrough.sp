@@ -39,7 +39,7 @@ vtrim3 trim3 0 {vdd * bit3}
 xbootp vinp gatep sample vdda 0 bootstrap
 xbootn vinn gaten sample vdda 0 bootstrap
 xcore vinp vinn topp topn gatep gaten trim0 trim1 trim2 trim3 vdda 0 sampler_core
-xwires vinp vinn topp topn 0 top_plate_wires
+xwires topp topn 0 top_plate_wires
 
 * arrays and drivers at the initial state
 xarrp topp hip7 hip6 hip5 hip4 hip3 hip2 hip1 hip0 lop7 lop6 lop5 lop4 lop3 lop2 lop1 lop0 lsp 0 cdac_array

@@ -2,9 +2,10 @@
 
 .subckt sampler_core vinp vinn topp topn gatep gaten trim0 trim1 trim2 trim3 vdda vss
 
-* Every finger carries 0.12 fF from drain to source, our estimate of the li1 and metal1 sidewall
-* coupling that Magic finds at the generator's straps. The kit's off nfet has none, so without it
-* the schematic shows no feedthrough to cancel. Drop these once the core is extracted.
+* Every W 1 um instance below, main and replica alike, is drawn as one unit: two fingers of W 0.5 um
+* around one feed stripe, with top-plate stripes outside (layout/sampler_core.tcl). The kit's off
+* nfet has no drain-source capacitance; the coupling that the replicas cancel is the strap and
+* wiring capacitance of the extracted layout.
 
 * P side main switch
 xmainp0 vinp gatep topp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 8 x 1 um: about 300 ohm on, tracking distortion under -70 dBc at 1 MHz
@@ -15,30 +16,15 @@ xmainp4 vinp gatep topp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xmainp5 vinp gatep topp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmainp6 vinp gatep topp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmainp7 vinp gatep topp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cstrapmainp0 vinp topp 0.12f  $ strap estimate
-cstrapmainp1 vinp topp 0.12f
-cstrapmainp2 vinp topp 0.12f
-cstrapmainp3 vinp topp 0.12f
-cstrapmainp4 vinp topp 0.12f
-cstrapmainp5 vinp topp 0.12f
-cstrapmainp6 vinp topp 0.12f
-cstrapmainp7 vinp topp 0.12f
 
 * P side replicas, fed from the opposite input
 xreplicap0_0 feedp0 vss topp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off unit finger, same geometry as the main switch
-cstrapreplicap0_0 feedp0 topp 0.12f
 xreplicap1_0 feedp1 vss topp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplicap1_1 feedp1 vss topp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cstrapreplicap1_0 feedp1 topp 0.12f
-cstrapreplicap1_1 feedp1 topp 0.12f
 xreplicap2_0 feedp2 vss topp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplicap2_1 feedp2 vss topp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplicap2_2 feedp2 vss topp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplicap2_3 feedp2 vss topp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cstrapreplicap2_0 feedp2 topp 0.12f
-cstrapreplicap2_1 feedp2 topp 0.12f
-cstrapreplicap2_2 feedp2 topp 0.12f
-cstrapreplicap2_3 feedp2 topp 0.12f
 xreplicap3_0 feedp3 vss topp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplicap3_1 feedp3 vss topp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplicap3_2 feedp3 vss topp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,14 +33,6 @@ xreplicap3_4 feedp3 vss topp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xreplicap3_5 feedp3 vss topp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplicap3_6 feedp3 vss topp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplicap3_7 feedp3 vss topp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cstrapreplicap3_0 feedp3 topp 0.12f
-cstrapreplicap3_1 feedp3 topp 0.12f
-cstrapreplicap3_2 feedp3 topp 0.12f
-cstrapreplicap3_3 feedp3 topp 0.12f
-cstrapreplicap3_4 feedp3 topp 0.12f
-cstrapreplicap3_5 feedp3 topp 0.12f
-cstrapreplicap3_6 feedp3 topp 0.12f
-cstrapreplicap3_7 feedp3 topp 0.12f
 
 * P side selectors, drain side only
 xselectnp0 feedp0 trim0 vinn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum transmission gate: 1 MHz feed into a few fF
@@ -79,30 +57,15 @@ xmainn4 vinn gaten topn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xmainn5 vinn gaten topn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmainn6 vinn gaten topn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmainn7 vinn gaten topn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cstrapmainn0 vinn topn 0.12f  $ strap estimate
-cstrapmainn1 vinn topn 0.12f
-cstrapmainn2 vinn topn 0.12f
-cstrapmainn3 vinn topn 0.12f
-cstrapmainn4 vinn topn 0.12f
-cstrapmainn5 vinn topn 0.12f
-cstrapmainn6 vinn topn 0.12f
-cstrapmainn7 vinn topn 0.12f
 
 * N side replicas, fed from the opposite input
 xreplican0_0 feedn0 vss topn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off unit finger, same geometry as the main switch
-cstrapreplican0_0 feedn0 topn 0.12f
 xreplican1_0 feedn1 vss topn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplican1_1 feedn1 vss topn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cstrapreplican1_0 feedn1 topn 0.12f
-cstrapreplican1_1 feedn1 topn 0.12f
 xreplican2_0 feedn2 vss topn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplican2_1 feedn2 vss topn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplican2_2 feedn2 vss topn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplican2_3 feedn2 vss topn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cstrapreplican2_0 feedn2 topn 0.12f
-cstrapreplican2_1 feedn2 topn 0.12f
-cstrapreplican2_2 feedn2 topn 0.12f
-cstrapreplican2_3 feedn2 topn 0.12f
 xreplican3_0 feedn3 vss topn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplican3_1 feedn3 vss topn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplican3_2 feedn3 vss topn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -111,14 +74,6 @@ xreplican3_4 feedn3 vss topn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xreplican3_5 feedn3 vss topn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplican3_6 feedn3 vss topn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplican3_7 feedn3 vss topn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cstrapreplican3_0 feedn3 topn 0.12f
-cstrapreplican3_1 feedn3 topn 0.12f
-cstrapreplican3_2 feedn3 topn 0.12f
-cstrapreplican3_3 feedn3 topn 0.12f
-cstrapreplican3_4 feedn3 topn 0.12f
-cstrapreplican3_5 feedn3 topn 0.12f
-cstrapreplican3_6 feedn3 topn 0.12f
-cstrapreplican3_7 feedn3 topn 0.12f
 
 * N side selectors, drain side only
 xselectnn0 feedn0 trim0 vinp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum transmission gate: 1 MHz feed into a few fF

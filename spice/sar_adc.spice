@@ -1,13 +1,11 @@
 * sar_adc: top level, blocks and estimated wire loads
 
 * top-plate wire estimates
-* 20 fF of routing on each top plate, and 0.3 fF from each input line to its own top plate
-* where they run side by side. The latter is part of the feedthrough that the trim cancels.
-.subckt top_plate_wires vinp vinn topp topn vss
+* 20 fF of routing on each top plate to the arrays, which are not drawn. The input lines beside the
+* top plates are inside the drawn core, whose extraction carries their coupling.
+.subckt top_plate_wires topp topn vss
 cwirep topp vss 20f
 cwiren topn vss 20f
-cinp vinp topp 0.3f
-cinn vinn topn 0.3f
 .ends top_plate_wires
 
 .subckt sar_adc vinp vinn vref vdda vddd vss clk rst_n hold_test trim0 trim1 trim2 trim3
@@ -17,7 +15,7 @@ cinn vinn topn 0.3f
 xbootp vinp gatep sample vdda vss bootstrap
 xbootn vinn gaten sample vdda vss bootstrap
 xcore vinp vinn topp topn gatep gaten trim0 trim1 trim2 trim3 vdda vss sampler_core
-xwires vinp vinn topp topn vss top_plate_wires
+xwires topp topn vss top_plate_wires
 
 * P side array
 xarrp topp hip7 hip6 hip5 hip4 hip3 hip2 hip1 hip0
