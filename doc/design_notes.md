@@ -61,3 +61,17 @@ After the fixes above the bootstrap bench still gave 2.020 V at ss_cold (gate to
 tt and ss_cold now meet the goal. ff_hot still misses at 2.069 V, and the cause is common to every rail-to-rail node: at ff_hot vdda is itself 1.98 V, and each inverter output overshoots its rail by 20 to 90 mV at an edge (the first cut already had 22 node pairs above 1.96 V there, sampleb 2.023 V among them). Wider devices add coupling and holding strength in the same proportion, so the overshoot stays. The row stays open with its best figure.
 
 Note that the switch now opens 120 to 170 ps later, and the difference in that time between 0.2 V and 1.6 V inputs grew from about 28 ps to 53 ps at ss_cold. Grounding the bottom node first also shorts vin to ground for a moment through the input nfet, so a 1.6 V input through 100 ohm dips to 1.53 V at switch-off at ss_cold. dc_sweep and the feedthrough bench include this.
+
+## Feed lines nearest the rows (sampler_core layout)
+
+In the first cut of the drawn core each switched feed line ran nearest its own replica row, bit 1's at 1.95 um from it. A C-only extraction (`signoff extract signoff/sampler_core.toml sampler_core`) gave per unit 0.187, 0.213, 0.188 and 0.184 fF for bits 0 to 3 against 0.197 fF for a main unit, so code 8 fell 0.10 fF short of the main switch and bit 1 did not scale with its weight. A line that couples to the row adds to its own bit alone, which is the hazard that gives the trim curve several minima.
+
+Fix: a shield line now sits nearest each row (vss above the replicas, the gate net below the main switch), and the feed lines run behind it. The main input's line mirrors bit 3's. The extraction of the final core gives 0.186, 0.377, 0.738 and 1.468 fF for bits 0 to 3 on both halves (about 0.185 fF a unit) and 1.495 fF for the main switch, so code 8 is within 0.027 fF of it. Each mirror line of the opposite input couples 0.202 fF, the same as the own input line beside it.
+
+## DRC on the first drawn core (sampler_core layout)
+
+Four rules failed on the way to a clean core, each in the script's own wiring rather than the kit's generators. The wells that the generator draws around each pfet stuck out below the drawn well and left 0.36 um gaps (nwell.2a), so the drawn well now starts 1.35 um below the pfets. The two input routes came within 0.13 um of each other at a via pad (met2.2), so the second route moved up 0.6 um. The via pads on the inverted trim lines did not fit a 0.5 um pitch (met2.2), so the pitch is 0.52 um. At bit 3's pfet gate a narrow strap joined two pads 0.065 um apart and left a notch (met1.2), so that strap is 0.29 um wide.
+
+## Selector nearly off near mid-supply at ss_cold (sampler_core)
+
+The minimum transmission gates that feed the opposite input to the replicas have little overdrive at 0.9 V on a 1.62 V supply. In the core-alone bench (`signoff run signoff/sampler_core.toml`, extracted, .ac at 1 MHz with both inputs at 0.9 V) the gate is 30 kohm at tt, 5.2 kohm at ff_hot and 1.86 Mohm at ss_cold. At ss_cold that puts the feed node's corner near 7 MHz, about 8 degrees of phase at 1 MHz, which no trim code removes, so the best core-alone figure there is -76.5 dB at code 7 against -94.1 dB at tt, and bit 3 reads 3% low. The converter's feedthrough bench, whose inputs swing by 0.7 V about mid-supply, gives -89.5 dB at ss_cold because the gate is strong over most of the swing. Both meet the specification's -72 dB, and the selectors are left at minimum size for now. A wider gate would cut the phase error in proportion only until its own junctions dominate the feed node.
