@@ -24,9 +24,9 @@ xsamplebuf sample_in 0 0 vdda vdda sample sky130_fd_sc_hd__buf_2
 xbootp vinp gatep sample vdda 0 bootstrap
 xbootn vinn gaten sample vdda 0 bootstrap
 xcore vinp vinn topp topn gatep gaten trim0 trim1 trim2 trim3 vdda 0 sampler_core
-xwires vinp vinn topp topn 0 top_plate_wires
+xwires topp topn 0 top_plate_wires
 vtrim0 trim0 0 0
-vtrim1 trim1 0 {vdd}
+vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 vtrim3 trim3 0 {vdd}
 
@@ -49,9 +49,11 @@ xcmp topp topn 0 outp outn vdda 0 comparator
 
 .control
 save v(vdda) v(sample) v(vinp) v(vinn) v(hip4) v(lop4) v(hin4) v(lon4)
++ v(gatep) v(gaten) v(xdrvp.late) v(xdrvn.late) v(xdrvp.late_b) v(xdrvn.late_b)
 run
 let half = v(vdda)[0] / 2
 let worst = 0
+let margin = 1
 let instant = 1
 while instant <= 8
   meas tran t_open when v(sample)=$&half fall=$&instant
@@ -70,10 +72,38 @@ while instant <= 8
   if vecmax(errors) > worst
     let worst = vecmax(errors)
   end
+
+* re-enable margin, main switch off to range drivers on
+* The pfet half comes back on late falling and the nfet half on late_b rising, one inverter
+* earlier, so both count. Each time is preset before its measure, so a failed one reads as a
+* large negative margin instead of the previous instant's value.
+  let t_from = t_open - 1n
+  let gate_off_p = t_open + 1u
+  let gate_off_n = t_open + 1u
+  let enable_p = t_open
+  let enable_n = t_open
+  let enable_pb = t_open
+  let enable_nb = t_open
+  meas tran gate_off_p when v(gatep)=0.4 fall=1 td=$&t_from
+  meas tran gate_off_n when v(gaten)=0.4 fall=1 td=$&t_from
+  meas tran enable_p when v(xdrvp.late)=$&half fall=1 td=$&t_from
+  meas tran enable_n when v(xdrvn.late)=$&half fall=1 td=$&t_from
+  meas tran enable_pb when v(xdrvp.late_b)=$&half rise=1 td=$&t_from
+  meas tran enable_nb when v(xdrvn.late_b)=$&half rise=1 td=$&t_from
+  let margins = vector(4)
+  let margins[0] = enable_p - gate_off_p
+  let margins[1] = enable_n - gate_off_n
+  let margins[2] = enable_pb - gate_off_p
+  let margins[3] = enable_nb - gate_off_n
+  if vecmin(margins) < margin
+    let margin = vecmin(margins)
+  end
   let instant = instant + 1
 end
 let range_error_mv = worst * 1000
 print range_error_mv
+let reenable_margin_ns = margin * 1e9
+print reenable_margin_ns
 
 * batch mode would run the .tran card once more
 quit

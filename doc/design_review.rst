@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 specification, the plan and the locked limits. A second reading of the plan later added three cases
-(C1 to C3). The table keeps each finding that held for the plan, with the fix and the run or test that
-covers it now. Items that belong to the real-number model, the production trim or the drawn core are
-marked as coming with those parts, which are not built yet and stand in ``signoff/pending``.
+(C1 to C3). The first landed converter was then read as netlists, benches and waveforms, together with
+the plan of the drawn core, the crossed corners and the test-pin bench, which added L1 to L11. The table
+keeps each finding that held, with the fix and the run or test that covers it now. Items that belong
+to the real-number model or the production trim are marked as coming with those parts, which are not
+built yet and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -36,10 +38,11 @@ marked as coming with those parts, which are not built yet and stand in ``signof
      - The kit's off nfet has no drain-source capacitance, so the schematic showed no feedthrough to
        cancel and every trim code read the same.
      - serious
-     - Every finger, main and replica, carries an estimated 0.12 fF strap capacitor until the core is
-       extracted. Layout will mirror the replicas' feed along the own input line.
-     - ``feedthrough`` prints all 16 codes, ``feedthrough_trimmed``, and the project rows
-       ``trim_code_range`` (best code from 3 to 12) and ``feedthrough_single_minimum``.
+     - Every finger carried an estimated 0.12 fF strap capacitor until the core was drawn. The benches
+       now simulate the C-only extraction of the drawn core, whose straps and wiring give about 0.185 fF
+       a unit, and a line of the opposite input mirrors the own input line along each top plate.
+     - ``feedthrough`` prints all 16 codes on the extracted core, ``feedthrough_trimmed``, and the
+       project rows ``trim_code_range`` (best code from 3 to 12) and ``feedthrough_single_minimum``.
    * - R4
      - The upper hold pull-down of the bootstrap saw about 2.2 V near full scale.
      - serious
@@ -105,3 +108,90 @@ marked as coming with those parts, which are not built yet and stand in ``signof
        the droop cancels in the average, and the model takes each side's hold leakage with mismatch
        from a transistor run.
      - Comes with the production trim and the model, both described in ``signoff/pending``.
+   * - L1
+     - ``bootstrap_stress`` holds every bootstrap device to 1.98 V, which at ff_hot is vdda itself, and
+       every rail-to-rail node there overshoots its rail by 20 to 90 mV at an edge (2.069 V worst after
+       four recorded attempts).
+     - moderate
+     - The row keeps its limit and carries ``out_of_reach`` with the four attempts and the analysis in
+       ``signoff/sar_adc.toml``. The hazard behind it (a device holding vin plus vdda) is gone at every
+       corner.
+     - ``bootstrap_stress`` is still run and printed as unmet with its best figure, and stays in
+       ``signoff/pending``.
+   * - L2
+     - dc_sweep ties hold_test low, so a stale array, a switch that closes again or a drifting boosted
+       gate in held frames would pass every transistor check.
+     - serious
+     - The whole-converter bench ``test_pin`` samples near mid-scale, holds three frames with hold_test
+       high at the best trim code while the input steps between -1.40 V and +1.40 V, holds two more at
+       code 0, then releases hold_test with a new input.
+     - Project rows ``held_codes`` (held codes within 1 LSB of the sampled frame) and
+       ``release_conversion`` (the released frame converts -0.95 V to within its reach's gain error) at
+       every corner.
+   * - L3
+     - rst_n is the power-down, and no bench measured the current in it.
+     - moderate
+     - ``test_pin`` ends with rst_n low and the clock stopped for 323 ns and averages vdda plus vref over
+       the last 100 ns.
+     - Project row ``power_down_current``, at most 1000 nA at every corner. ff_hot sets it, mostly by
+       the subthreshold leakage of the bootstraps and the comparator.
+   * - L4
+     - The locked offset row runs its 30 seeds at tt only.
+     - moderate
+     - The same 30 fixed seeds also run at ss_cold and ff_hot.
+     - Project row ``comparator_offset_corners``, sigma at most 6 mV at ss_cold and ff_hot.
+   * - L5
+     - dc_sweep printed vdda plus vref only, so the figure of merit had no logic term.
+     - minor
+     - dc_sweep also prints the vddd current over the same nine frames. The bench's clock buffer has its
+       own supply, so that figure is the logic's alone.
+     - ``dc_sweep.i_logic_ua``, a printed figure and no row.
+   * - L6
+     - The range drivers come back 0.21 ns after the boosted gate falls below 0.4 V at ff_hot. At a
+       crossing where the delay chain speeds up more than the gate's fall, they would pull the range
+       lines while a main switch still conducts.
+     - moderate
+     - ``range_tracking`` prints the margin from the boosted gate falling below 0.4 V to the range
+       drivers' enable, the smallest over its eight sampling instants and both sides, at every locked
+       corner and at every crossing of ``make crossings``.
+     - ``range_tracking.reenable_margin_ns`` in every signoff run, and the crossings table of the
+       datasheet.
+   * - L7
+     - On one diffusion neighbouring fingers share a stripe, so the plan's common-centroid order would
+       have shorted the bits' feeds together.
+     - serious
+     - Each replica unit is two 0.5 um fingers around its own feed stripe, with top-plate stripes
+       outside, so neighbouring units share only top-plate stripes. The main switch is eight of the same
+       units, dummies at the row ends have every terminal on vss, and the halves are mirrored.
+     - LVS in ``signoff/sampler_core.toml``, where each bit keeps its own feed net.
+   * - L8
+     - Switched feed lines that run beside the top plate add a coupling that does not scale with the
+       bit's weight, which gives the trim curve several minima.
+     - serious
+     - One unswitched line of the opposite input, taken before the selectors, mirrors the own input
+       line along the top plate. The switched lines enter behind a shield line, away from the
+       top-plate comb.
+     - ``core_coupling`` prints each bit's extracted feed-to-top coupling on both halves, and the
+       project row ``feedthrough_single_minimum`` runs on the extracted core at every corner.
+   * - L9
+     - A one-sided wiring slip of 0.3 fF is absorbed by one trim step, so such a planted fault is never
+       caught.
+     - moderate
+     - The planted layout fault runs bit 0's switched line about 10 um over one top plate (about 0.8 fF
+       more on that bit alone), which neither the trim nor LVS can absorb.
+     - The fault ``tests/faults/feed_line_along_top.patch``, rebuilt by ``make layout``, must fail
+       ``feedthrough_single_minimum``.
+   * - L10
+     - The power-down current is a fraction of a microampere, which reads as a missing unit prefix in
+       uA, and the whole-converter decks ran with abstol = 1e-10 A.
+     - moderate
+     - The current is printed in nA, and ``test_pin`` runs with abstol = 1e-12 A.
+     - ``power_down_current``.
+   * - L11
+     - At code 0 a full-scale step moves the held difference by about half an LSB, so held codes alone
+       cannot tell a trimmed core from an untrimmed one.
+     - moderate
+     - ``test_pin`` prints the held top-plate difference at the end of cycle 3 of every held frame and
+       from it the change per volt of input step, at the best code and at code 0 in the same run.
+     - Project row ``held_feedthrough``, at most -72 dB at the best code at every corner; the code-0
+       figure is printed beside it.
