@@ -1,15 +1,5 @@
 # sampler_core in Magic, from the kit's device generators; writes build/layout/sampler_core.gds.
 # Run from the project's root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sampler_core.tcl
-#
-# Each half (P on the left, N mirrored on the right) has a top-plate bus with a matched row on each
-# side: the main switch below (8 units) and the replicas above (15 units, order 8 4 8 2 8 4 8 1 8 4
-# 8 2 8 4 8). A unit is one feed (drain) stripe between two top-plate stripes, two fingers of W 0.5
-# um, so neighbouring units share only top-plate stripes. Gates join in a poly bar on the side away
-# from the bus, feeds leave on that side too, and the top-plate straps alone face the bus. A shield
-# line (vss above the replicas, the main gate below the main switch) hides the feed lines behind it
-# from the top-plate stripes, so every unit, main or replica, sees the same surroundings and eight
-# main units couple like code 8. Beyond the rows the own input runs along the bus below it and an
-# unswitched line of the opposite input mirrors it above. Selectors and inverters sit above.
 
 snap internal
 proc u {v} { expr {int(round($v * 200.0))} }

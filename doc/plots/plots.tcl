@@ -53,7 +53,7 @@ puts $script "set terminal pngcairo size 640,400 font ',10'
 set grid
 set key top center
 set output '[file join $here feedthrough.png]'
-set title 'Hold-mode feedthrough against trim code (schematic, estimated straps)'
+set title 'Hold-mode feedthrough against trim code (extracted sampling core)'
 set xlabel 'trim code'
 set ylabel 'feedthrough (dB)'
 set xrange \[-0.5:15.5\]
@@ -62,7 +62,7 @@ plot '[file join $work feedthrough.dat]' using 1:2 with linespoints title 'tt', 
      '' using 1:4 with linespoints title 'ff\\_hot', \\
      -72 with lines dashtype 2 title 'limit'
 set output '[file join $here dc_transfer.png]'
-set title 'Whole converter, DC inputs (schematic, transistors)'
+set title 'Whole converter, DC inputs (transistors, extracted sampling core)'
 set xlabel 'differential input (V)'
 set ylabel 'code'
 set key top left

@@ -16,15 +16,15 @@ Both inputs are sampled on the top plates of two 512-unit cap_mim_m3_1 arrays by
 
 ## Results
 
-Every figure below is from the schematic (transistors, estimated wire loads and estimated switch straps; nothing is drawn yet), from the `signoff run signoff/sar_adc.toml` of `make test` on this tree. Worst means worst over the corners tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C).
+Every figure below is from `signoff run` on this tree (the `make signoff` run of 2026-12-20 that the datasheet names). sampler_core is its C-only extraction from layout/sampler_core.tcl; every other block is its schematic with estimated wire loads. Worst means worst over the corners tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C).
 
 | Row of the specification | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| feedthrough_trimmed, best trim code | at most -72 dB | -85.8 dB | ff_hot (tt -88.1, ss_cold -89.3) | met on the schematic; extracted core not built |
-| feedthrough_trimmed_typical (stretch) | at most -80 dB | -88.1 dB | tt | met on the schematic |
-| conversion_typical, eight DC inputs after endpoint fit | at most 2 LSB | 1.0 LSB | tt | met |
-| dc_linearity, the same at every corner | at most 2 LSB | 1.0 LSB | tt (ss_cold and ff_hot 0.43) | met |
-| supply_current, analog and reference | at most 70 uA | 6.85 uA | tt | met |
+| feedthrough_trimmed, best trim code | at most -72 dB | -89.5 dB | ss_cold (tt -95.8, ff_hot -93.8), code 8 | met on the extracted core |
+| feedthrough_trimmed_typical (stretch) | at most -80 dB | -95.8 dB | tt | met on the extracted core |
+| conversion_typical, eight DC inputs after endpoint fit | at most 2 LSB | 0.57 LSB | tt | met |
+| dc_linearity, the same at every corner | at most 2 LSB | 0.86 LSB | ss_cold (tt 0.57, ff_hot 0.43) | met |
+| supply_current, analog and reference | at most 70 uA | 6.90 uA | tt | met |
 | comparator_delay at 1 mV | at most 6 ns | 1.06 ns | ss_cold | met |
 | comparator_offset, sigma of 30 seeds | at most 6 mV | 2.83 mV | tt | met |
 | sndr_model | at least 58 dB | none | | pending: the model is not built |
@@ -32,57 +32,71 @@ Every figure below is from the schematic (transistors, estimated wire loads and 
 | logic_bench, logic_reset | 0 | none | | pending: logic_sim is not built; the Icarus test of `make test` passes |
 | logic_route, logic_setup_slack, logic_hold_slack | 0, at least 0 ns | none | | pending: the logic flow is not built |
 
-The project's own rows, held at every corner:
+The project's own rows, held at every corner unless a corner is named:
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| reach_negative, code at -1.40 V | at least 1 | 10 | ff_hot | met |
-| reach_positive, code at +1.40 V | at most 1022 | 1013 | ff_hot | met |
-| trim_code_range, best trim code | 3 to 12 | 10 | every corner | met |
+| reach_negative, code at -1.40 V | at least 1 | 8 | ff_hot | met |
+| reach_positive, code at +1.40 V | at most 1022 | 1015 | ff_hot | met |
+| trim_code_range, best trim code | 3 to 12 | 8 | every corner | met |
 | feedthrough_single_minimum | at most 1 | 1 | every corner | met |
-| bootstrap_stress, largest terminal difference | at most 1.98 V | 2.069 V | ff_hot (tt 1.890, ss_cold 1.757) | missed, pending |
-| bootstrap_boost, smallest boost at the end of tracking | at least 1.2 V | 1.429 V | ss_cold | met |
-| range_tracking, range-line error at sampling | at most 1 mV | 0.010 mV | ss_cold | met |
+| held_feedthrough, held difference per volt of input step in held frames, best code | at most -72 dB | -92.4 dB | ff_hot (code 0: -56.9 dB) | met |
+| held_codes, held frames against the sampled one | at most 1 LSB | 0 | every corner | met |
+| release_conversion, frame after hold_test falls, against the ideal code | 2 to 14 LSB | 5.4 to 10.4 LSB | ff_hot, ss_cold | met |
+| power_down_current, vdda plus vref with rst_n low | at most 1000 nA | 848 nA | ff_hot (tt 6.3, ss_cold 1.8) | met |
+| comparator_offset_corners, sigma of the same 30 seeds | at most 6 mV | 2.84 mV | ff_hot (ss_cold 2.82) | met |
+| reenable_margin, boosted gate off to range drivers on | at least 0.1 ns | 0.203 ns | ff_hot | met |
+| bootstrap_boost, smallest boost at the end of tracking | at least 1.2 V | 1.40 V | ss_cold | met |
+| range_tracking, range-line error at sampling | at most 1 mV | 0.009 mV | tt and ss_cold | met |
 | comparator_noise_estimate, from .noise | at most 0.6 mV rms | 0.475 mV | ff_hot | met, an estimate |
+| bootstrap_stress, largest terminal difference | at most 1.98 V | 2.087 V | ff_hot (tt 1.887, ss_cold 1.757) | out of reach, pending |
+| bootstrap_stress_cold, the same at ff_hot taken to -40 C | at most 1.98 V | 2.110 V | ff_hot at -40 C | out of reach, pending |
+| core_feedthrough, sampler_core alone in hold (signoff/sampler_core.toml) | at most -72 dB | -76.5 dB | ss_cold (tt -94.1, ff_hot -93.1) | met on the extracted core |
 
-The comparator noise is an estimate from .noise of the integration phase, because ngspice devices are silent in transient. The datasheet (doc/datasheet.md) has the figures of every corner and code. doc/design_review.rst keeps the review of the plan, and doc/design_notes.md every design failure met so far.
+bootstrap_stress cannot be met at a 1.98 V corner as defined, because its limit equals vdda and every rail-to-rail edge overshoots its rail. It carries the records of its four attempts (doc/attempts/) and stays printed as unmet. The comparator noise is an estimate from .noise of the integration phase, because ngspice devices are silent in transient. The drawn core passes DRC, LVS and extraction in its own configuration, signoff/sampler_core.toml, which ends SIGNOFF PASS. The datasheet (doc/datasheet.md) has the figures of every corner and code, the crossed corners and the layout. doc/design_review.rst keeps the review of the plan and of the first landing, and doc/design_notes.md every design failure met so far.
 
 ## Using it
 
 | Command | What it does |
 |---|---|
 | `make` | Synthesises the logic and converts the DC sequence at the typical corner (dc_sweep on transistors). |
-| `make test` | Everything CI runs: generated sources, unit tests, the logic test in Icarus, and `signoff run` on every configuration in signoff/. |
+| `make layout` | Draws sampler_core in Magic and writes build/layout/sampler_core.gds. |
+| `make test` | Everything CI runs: generated sources, unit tests, the logic test in Icarus, the layout, and `signoff run` on every configuration in signoff/. |
+| `make crossings` | Each block's shortest bench at seven crossed corners (sweeps/crossings.toml, about 200 CPU minutes), outside CI. |
 | `make reltol-check` | The whole converter at ss_cold, timed, and again with a tenfold tighter reltol. |
 | `make plots` | The datasheet's plots from the last `signoff run` (needs gnuplot, Debian's gnuplot-nox). |
 
-The project needs the `signoff` command, which is the project's sign-off: it runs the benches at the corners, holds each figure to the specification, and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. It also needs ngspice, Yosys with read_slang, Icarus Verilog, tclsh with tcllib, and the sky130A PDK under PDK_ROOT. `.ci/run` installs the Debian packages that the machine lacks and calls `make test`.
+The project needs the `signoff` command, which is the project's sign-off: it runs the benches at the corners, holds each figure to the specification, checks the drawn core's DRC and LVS, and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. It also needs ngspice, Yosys with read_slang, Icarus Verilog, Magic, Netgen, KLayout, tclsh with tcllib, and the sky130A PDK under PDK_ROOT. `.ci/run` installs the Debian packages that the machine lacks (netgen-lvs and klayout for Netgen and KLayout) and calls `make test`. Debian serves no Magic package here, so the machine's own Magic 8.3 is used, and `.ci/run` stops with an error where it is missing.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | One hand-written subcircuit per block, and the top level sar_adc with its estimated wire loads. cdac_array.spice is generated by spice/gen/cdac_array.tcl. |
+| spice/ | One hand-written subcircuit per block, and the top level sar_adc with its estimated wire loads to the arrays. cdac_array.spice is generated by spice/gen/cdac_array.tcl. |
+| layout/ | sampler_core.tcl, the Magic script that draws the sampling core from the kit's device generators. |
 | rtl/ | sar_logic.sv, the SAR control. |
 | flow/ | Synthesis of the logic to sky130_fd_sc_hd and its conversion to a SPICE subcircuit. |
 | benches/ | ngspice testbenches and the Tcl scripts that reduce their output. |
-| signoff/ | The configuration, the copy of the locked limits, and the pending list. |
+| signoff/ | The converter's configuration with the copy of the locked limits, the drawn core's own configuration, and the pending list. |
+| sweeps/ | The crossed-corner configuration that `make crossings` runs and CI does not. |
 | tests/ | Unit tests of the measurement scripts, the logic test, test cases and planted faults. |
-| doc/ | Datasheet, design review table, design notes and plots. |
+| doc/ | Datasheet, design review table, design notes, the records of out-of-reach attempts, and plots. |
 
 ## CPU time
 
-CPU time of one run of each bench, from the same signoff run with 8 cores and one ngspice thread a run, so each run's elapsed time is its CPU time. The plan's budget was 12 CPU minutes for a whole-converter run and 4 for feedthrough.
+Time of one run of each bench from the `make signoff` run of 2026-12-20, one ngspice thread a run, with all 8 cores busy (five sign-off runs beside three runs of `make crossings`), so each run's elapsed time stands for its CPU time. ngspice's own analysis time for dc_sweep at tt was 1332 s, against 1344 s elapsed. The plan's budget was 12 CPU minutes for a whole-converter run and 4 for feedthrough.
 
-| Bench | What it simulates | CPU time a run |
+| Bench | What it simulates | Time a run |
 |---|---|---|
-| dc_sweep | whole converter, 11 frames (5.5 us), 1506 logic transistors | 914 s tt, 966 s ss_cold, 859 s ff_hot |
-| feedthrough | sampler core, bootstraps, arrays, drivers, comparator input, all 16 trim codes | 202 to 209 s |
-| bootstrap | both bootstraps, a full-scale tone and two DC inputs | 154 to 159 s |
-| range_tracking | sampling network at eight phases of a 0.99 MHz tone | 98 to 112 s |
-| comparator_delay | comparator with flop loads, ss_cold only | 52 s |
-| comparator_offset | slow ramp, one seed a run, 30 runs | 18 to 32 s |
-| comparator_noise | .noise of the integration phase | 3 to 4 s |
-| planted fault | comparator_delay on the patched copy | 44 s |
+| dc_sweep | whole converter, 11 frames (5.5 us), 1506 logic transistors | 1344 s tt, 1436 s ss_cold, 1273 s ff_hot |
+| test_pin | whole converter, 8 frames and 323 ns of power-down, abstol 1e-12 | 1058 s tt, 1135 s ss_cold, 1023 s ff_hot |
+| feedthrough | extracted sampler_core, bootstraps, arrays, drivers, comparator input, all 16 trim codes | 365 to 391 s |
+| bootstrap | both bootstraps, a full-scale tone and two DC inputs | 384 to 519 s (four runs, one at ff_hot taken to -40 C) |
+| range_tracking | sampling network at eight phases of a 0.99 MHz tone | 307 to 331 s |
+| comparator_delay | comparator with flop loads, ss_cold only | 74 s |
+| comparator_offset | slow ramp, one seed a run, 30 runs at each of three corners | 26 to 52 s |
+| comparator_noise | .noise of the integration phase | 6 to 8 s |
+| core_coupling | extracted sampler_core alone, .ac at every code (signoff/sampler_core.toml) | under 12 s for all three corners |
+| planted faults | comparator_delay at ss_cold, and feedthrough at three corners on the faulted layout | 602 s for both, run side by side |
 
-The whole signoff run took 16 min 53 s on 8 cores (76 CPU minutes). dc_sweep is over its 12-minute budget by about a third, and bootstrap and range_tracking are over the 1 minute planned for the other benches. It runs at reltol = 1e-4 with KLU and device bypass, because reltol = 1e-3 moved a code by 47 LSB (design notes). `make reltol-check` reran it at ss_cold with reltol = 1e-5 (dc_sweep_tight, 33 CPU minutes), and all ten codes were the same as at 1e-4: 41, 175, 310, 444, 579, 713, 848, 982, 17 and 1006.
+The whole `make signoff` took 66 minutes on 5 of the 8 cores and 202 CPU minutes for both configurations. dc_sweep and test_pin are each over the 12-minute budget by about 80%, partly because every run shared the machine and partly because the extracted core adds nodes to every deck that holds it. The CI run of this tree, alone on 8 cores, is timed in its log. `make reltol-check` reran dc_sweep at ss_cold with reltol = 1e-5 before the core was drawn (dc_sweep_tight, 33 CPU minutes), and all ten codes were the same as at 1e-4: 41, 175, 310, 444, 579, 713, 848, 982, 17 and 1006.

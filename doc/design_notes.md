@@ -6,7 +6,7 @@ Each entry is a design failure met while building the converter, with its cause 
 
 The range halves (hi4 and lo4, 16 units each) were first tied to vin through transmission gates with the pfet in a vdda well. A scratch run at ss_cold (one line with its 16 units into a 1.4 pF top plate, a 0.99 MHz tone of 0.9 V ± 0.7 V through 100 ohm, ngspice transient, schematic) showed the line up to 100 mV away from vin near 0.8 V. There both devices have under 0.1 V of overdrive, with the body effect on top, so the gate turns into a large resistor exactly where the tone is fastest. The error depends on the level and reaches the top plate scaled by about 32/512, which is far above the distortion budget.
 
-Fix: each range line is tied to vin by an nfet whose gate is that side's boosted gate from the bootstrap, so its Vgs stays near vdda over the whole range. The same scratch run with this nfet, its gate driven by a behavioural vin + 0.9 vdda, gave ±0.1 mV. With the real bootstrap, the range_tracking bench of the whole signoff run gives at most 0.010 mV (ss_cold) at the sampling instant. The tri-stated range drivers come back through a delay of four inverters. A scratch run of one bootstrap and one cdac_drivers at a 1.6 V input put that re-enable 0.64 ns (ss_cold), 0.34 ns (tt) and 0.21 ns (ff_hot) after the boosted gate has fallen below 0.4 V, so the margin is thinnest at ff_hot.
+Fix: each range line is tied to vin by an nfet whose gate is that side's boosted gate from the bootstrap, so its Vgs stays near vdda over the whole range. The same scratch run with this nfet, its gate driven by a behavioural vin + 0.9 vdda, gave ±0.1 mV. With the real bootstrap, the range_tracking bench of the whole signoff run gives at most 0.010 mV (ss_cold) at the sampling instant. The tri-stated range drivers come back through a delay of four inverters. A scratch run of one bootstrap and one cdac_drivers at a 1.6 V input put that re-enable 0.64 ns (ss_cold), 0.34 ns (tt) and 0.21 ns (ff_hot) after the boosted gate has fallen below 0.4 V, so the margin is thinnest at ff_hot. The range_tracking bench now prints this margin (reenable_margin_ns), counting the earlier of the two enables of each side, and a project row holds it to 0.1 ns at every corner.
 
 ## Boosted gate drained at low inputs (bootstrap)
 
@@ -58,7 +58,7 @@ After the fixes above the bootstrap bench still gave 2.020 V at ss_cold (gate to
 | 4 | NOR pfets swapped | 2.071 V | 1.873 V | not run, reverted |
 | final | attempt 3 with the delayed copy's inverter at 2/1 um, since the NOR output kicked it to -0.19 V | 1.890 V | 1.757 V | 2.069 V |
 
-tt and ss_cold now meet the goal. ff_hot still misses at 2.069 V, and the cause is common to every rail-to-rail node: at ff_hot vdda is itself 1.98 V, and each inverter output overshoots its rail by 20 to 90 mV at an edge (the first cut already had 22 node pairs above 1.96 V there, sampleb 2.023 V among them). Wider devices add coupling and holding strength in the same proportion, so the overshoot stays. The row stays open with its best figure.
+tt and ss_cold now meet the goal. ff_hot still misses at 2.069 V, and the cause is common to every rail-to-rail node: at ff_hot vdda is itself 1.98 V, and each inverter output overshoots its rail by 20 to 90 mV at an edge (the first cut already had 22 node pairs above 1.96 V there, sampleb 2.023 V among them). Wider devices add coupling and holding strength in the same proportion, so the overshoot stays. The row stays open with its best figure. It now carries these four attempts as its out-of-reach records (doc/attempts/). With the drawn core in place of the schematic one the signoff run gives 2.087 V at ff_hot, and the crossed-corner runs give 2.105 V at ff, 1.98 V, -40 C, the same mechanism with sharper cold edges.
 
 Note that the switch now opens 120 to 170 ps later, and the difference in that time between 0.2 V and 1.6 V inputs grew from about 28 ps to 53 ps at ss_cold. Grounding the bottom node first also shorts vin to ground for a moment through the input nfet, so a 1.6 V input through 100 ohm dips to 1.53 V at switch-off at ss_cold. dc_sweep and the feedthrough bench include this.
 
@@ -75,3 +75,11 @@ Four rules failed on the way to a clean core, each in the script's own wiring ra
 ## Selector nearly off near mid-supply at ss_cold (sampler_core)
 
 The minimum transmission gates that feed the opposite input to the replicas have little overdrive at 0.9 V on a 1.62 V supply. In the core-alone bench (`signoff run signoff/sampler_core.toml`, extracted, .ac at 1 MHz with both inputs at 0.9 V) the gate is 30 kohm at tt, 5.2 kohm at ff_hot and 1.86 Mohm at ss_cold. At ss_cold that puts the feed node's corner near 7 MHz, about 8 degrees of phase at 1 MHz, which no trim code removes, so the best core-alone figure there is -76.5 dB at code 7 against -94.1 dB at tt, and bit 3 reads 3% low. The converter's feedthrough bench, whose inputs swing by 0.7 V about mid-supply, gives -89.5 dB at ss_cold because the gate is strong over most of the swing. Both meet the specification's -72 dB, and the selectors are left at minimum size for now. A wider gate would cut the phase error in proportion only until its own junctions dominate the feed node.
+
+## Power-down current set by leakage at ff_hot (test_pin)
+
+The power-down row passes at every corner, but at ff_hot with little margin: the test_pin bench gave 848 nA against 1000 nA (signoff sim of test_pin at ff_hot on the extracted core), where tt gave 6.3 nA and ss_cold 1.8 nA. A scratch run at ff_hot with rst_n low from the start and vdda split by block gave 486 nA in the two bootstraps, 286 nA in the comparator, 74 nA in the array drivers' vdda part, 0.1 nA in sampler_core and 0.4 nA from vref, 846 nA in all. It is the subthreshold leakage of minimum-length devices that sit off across the whole supply in hold: the pass and middle-tie pfets and the inverter and NOR devices of each bootstrap, and the comparator's buffers and set-reset latch. Nothing is faulty. If more margin is wanted, the devices that are off in hold and on no speed path can be made longer. At tt and ss_cold the figure is still falling at the end of the 323 ns of power-down (7.4 then 6.3 nA in the last two 100 ns windows at tt, and 4.3 nA after 1.2 us in a scratch run), so those two are upper bounds.
+
+## Held difference drifts in held frames (test_pin)
+
+In the held frames of the test_pin bench the top-plate difference moves by 0.07 to 0.08 mV a frame at every corner, with the input stepping between -1.40 V and +1.40 V. The rate does not change with corner, so it is probably not leakage, and may be the solver's charge error at reltol = 1e-4 or a small net charge left by each conversion. We did not trace it. The bench's feedthrough figure therefore takes the +1.40 V frame against the mean of the two -1.40 V frames around it, which cancels a steady drift. Without that the best-code figure would read about 9 dB worse and still pass. Over the 128 conversions a code of the production trim the drift would reach about 3 LSB, which the trim's alternated order and fresh samples must cancel.
