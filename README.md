@@ -99,4 +99,4 @@ Time of one run of each bench from the `make signoff` run of 2026-12-20, one ngs
 | core_coupling | extracted sampler_core alone, .ac at every code (signoff/sampler_core.toml) | under 12 s for all three corners |
 | planted faults | comparator_delay at ss_cold, and feedthrough at three corners on the faulted layout | 602 s for both, run side by side |
 
-The whole `make signoff` took 66 minutes on 5 of the 8 cores and 202 CPU minutes for both configurations. dc_sweep and test_pin are each over the 12-minute budget by about 80%, partly because every run shared the machine and partly because the extracted core adds nodes to every deck that holds it. The CI run of this tree, alone on 8 cores, is timed in its log. `make reltol-check` reran dc_sweep at ss_cold with reltol = 1e-5 before the core was drawn (dc_sweep_tight, 33 CPU minutes), and all ten codes were the same as at 1e-4: 41, 175, 310, 444, 579, 713, 848, 982, 17 and 1006.
+The whole `make signoff` took 66 minutes on 5 of the 8 cores and 202 CPU minutes for both configurations. dc_sweep and test_pin are each over the 12-minute budget by about 80%, partly because every run shared the machine and partly because the extracted core adds nodes to every deck that holds it. CI prints the time of its own run. `make reltol-check` reran dc_sweep at ss_cold with reltol = 1e-5 before the core was drawn (dc_sweep_tight, 33 CPU minutes), and all ten codes were the same as at 1e-4: 41, 175, 310, 444, 579, 713, 848, 982, 17 and 1006.
