@@ -69,9 +69,10 @@ built yet and stand in ``signoff/pending``.
      - moderate
      - Every run is counted, faults aim at short benches, and the whole-converter run is timed at
        ss_cold with a reltol that leaves its codes unchanged against a tenfold tighter one.
-     - The CPU time of each bench in the README, and CI's total time. dc_sweep takes 966 CPU seconds
-       at ss_cold, over the 12 minutes planned, and dc_sweep_tight gave the same ten codes at
-       reltol = 1e-5 as dc_sweep at 1e-4 there.
+     - The CPU time of each bench in the README, and CI's total time. dc_sweep takes 1436 s at
+       ss_cold with the drawn core and every core of the machine busy, over the 12 minutes planned,
+       and dc_sweep_tight gave the same ten codes at reltol = 1e-5 as dc_sweep at 1e-4 there before
+       the core was drawn.
    * - R8
      - Two slips in the budget arithmetic (1.06 mV total, and 0.5 fF against 1.4 pF is -69 dB).
      - minor

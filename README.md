@@ -62,7 +62,7 @@ bootstrap_stress cannot be met at a 1.98 V corner as defined, because its limit 
 | `make` | Synthesises the logic and converts the DC sequence at the typical corner (dc_sweep on transistors). |
 | `make layout` | Draws sampler_core in Magic and writes build/layout/sampler_core.gds. |
 | `make test` | Everything CI runs: generated sources, unit tests, the logic test in Icarus, the layout, and `signoff run` on every configuration in signoff/. |
-| `make crossings` | Each block's shortest bench at seven crossed corners (sweeps/crossings.toml, about 200 CPU minutes), outside CI. |
+| `make crossings` | Each block's shortest bench at seven crossed corners (sweeps/crossings.toml, about 240 CPU minutes), outside CI. |
 | `make reltol-check` | The whole converter at ss_cold, timed, and again with a tenfold tighter reltol. |
 | `make plots` | The datasheet's plots from the last `signoff run` (needs gnuplot, Debian's gnuplot-nox). |
 
@@ -99,4 +99,4 @@ Time of one run of each bench from the `make signoff` run of 2026-12-20, one ngs
 | core_coupling | extracted sampler_core alone, .ac at every code (signoff/sampler_core.toml) | under 12 s for all three corners |
 | planted faults | comparator_delay at ss_cold, and feedthrough at three corners on the faulted layout | 602 s for both, run side by side |
 
-The whole `make signoff` took 66 minutes on 5 of the 8 cores and 202 CPU minutes for both configurations. dc_sweep and test_pin are each over the 12-minute budget by about 80%, partly because every run shared the machine and partly because the extracted core adds nodes to every deck that holds it. CI prints the time of its own run. `make reltol-check` reran dc_sweep at ss_cold with reltol = 1e-5 before the core was drawn (dc_sweep_tight, 33 CPU minutes), and all ten codes were the same as at 1e-4: 41, 175, 310, 444, 579, 713, 848, 982, 17 and 1006.
+The whole `make signoff` took 66 minutes on 5 of the 8 cores and 202 CPU minutes for both configurations. dc_sweep and test_pin are each over the 12-minute budget by about 80%, partly because every run shared the machine and partly because the extracted core adds nodes to every deck that holds it. In CI, signoff prints the time of each of its checks. `make reltol-check` reran dc_sweep at ss_cold with reltol = 1e-5 before the core was drawn (dc_sweep_tight, 33 CPU minutes), and all ten codes were the same as at 1e-4: 41, 175, 310, 444, 579, 713, 848, 982, 17 and 1006.

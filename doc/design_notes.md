@@ -58,7 +58,7 @@ After the fixes above the bootstrap bench still gave 2.020 V at ss_cold (gate to
 | 4 | NOR pfets swapped | 2.071 V | 1.873 V | not run, reverted |
 | final | attempt 3 with the delayed copy's inverter at 2/1 um, since the NOR output kicked it to -0.19 V | 1.890 V | 1.757 V | 2.069 V |
 
-tt and ss_cold now meet the goal. ff_hot still misses at 2.069 V, and the cause is common to every rail-to-rail node: at ff_hot vdda is itself 1.98 V, and each inverter output overshoots its rail by 20 to 90 mV at an edge (the first cut already had 22 node pairs above 1.96 V there, sampleb 2.023 V among them). Wider devices add coupling and holding strength in the same proportion, so the overshoot stays. The row stays open with its best figure. It now carries these four attempts as its out-of-reach records (doc/attempts/). With the drawn core in place of the schematic one the signoff run gives 2.087 V at ff_hot, and the crossed-corner runs give 2.105 V at ff, 1.98 V, -40 C, the same mechanism with sharper cold edges.
+tt and ss_cold now meet the goal. ff_hot still misses at 2.069 V, and the cause is common to every rail-to-rail node: at ff_hot vdda is itself 1.98 V, and each inverter output overshoots its rail by 20 to 90 mV at an edge (the first cut already had 22 node pairs above 1.96 V there, sampleb 2.023 V among them). Wider devices add coupling and holding strength in the same proportion, so the overshoot stays. The row stays open with its best figure. It now carries these four attempts as its out-of-reach records (doc/attempts/). With the drawn core in place of the schematic one the signoff run gives 2.087 V at ff_hot, and the crossed-corner runs give 2.108 V at ff, 1.98 V, -40 C, the same mechanism with sharper cold edges.
 
 Note that the switch now opens 120 to 170 ps later, and the difference in that time between 0.2 V and 1.6 V inputs grew from about 28 ps to 53 ps at ss_cold. Grounding the bottom node first also shorts vin to ground for a moment through the input nfet, so a 1.6 V input through 100 ohm dips to 1.53 V at switch-off at ss_cold. dc_sweep and the feedthrough bench include this.
 
