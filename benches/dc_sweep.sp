@@ -9,6 +9,9 @@
 .param points=8
 .param tstop={tfirst+(1+points)*frame+2*period}
 .csparam points={points}
+* with decisions=1 the top plates and the comparator are written out for the decision check
+.param decisions=0
+.csparam decisions={decisions}
 
 * differential inputs: warm-up, eight DC points, then -1.40 V and +1.40 V
 .param vd0=-1.33 vd1=-1.33 vd2=-0.95 vd3=-0.57 vd4=-0.19 vd5=0.19 vd6=0.57 vd7=0.95 vd8=1.33
@@ -91,6 +94,9 @@ cvalid valid 0 2f
 .control
 save v(dout_0) v(dout_1) v(dout_2) v(dout_3) v(dout_4) v(dout_5) v(dout_6) v(dout_7) v(dout_8) v(dout_9)
 save v(valid) v(vddd) v(inp_source) v(inn_source) i(vdda) i(vref) i(vddd)
+if decisions > 0
+  save v(xadc.topp) v(xadc.topn) v(xadc.comp_clk) v(xadc.comp_p) v(xadc.comp_n)
+end
 run
 rusage time
 
@@ -130,6 +136,10 @@ while frame <= points
   echo vin_$&frame = $&vin
   echo code_$&frame = $&code
   let frame = frame + 1
+end
+
+if decisions > 0
+  wrdata decisions.txt v(xadc.topp) v(xadc.topn) v(xadc.comp_clk) v(xadc.comp_p) v(xadc.comp_n) v(valid)
 end
 
 * batch mode would run the .tran card once more

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import blocks  # noqa: E402
 import converter  # noqa: E402
+import decisions  # noqa: E402
 import transistor_sequence  # noqa: E402
 
 TRIM_CODE = 8
@@ -30,9 +31,13 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     vref = float(os.environ["SIGNOFF_VREF"])
 
-    pairs = transistor_sequence.run_sequence(header, netlist, work / "sequence", TRIM_CODE)
+    pairs = transistor_sequence.run_sequence(header, netlist, work / "sequence", TRIM_CODE, decisions=True)
     inputs = [vin for vin, _ in pairs]
     transistor_codes = [code for _, code in pairs]
+
+    # each decision of the transistor run against the plates' difference just before it
+    time, waves = decisions.read_waveforms(work / "sequence" / "decisions.txt")
+    judged, worst = decisions.against(time, waves, float(os.environ["SIGNOFF_VDD"]))
 
     # the noise term is off, so the comparator's .noise run is not needed
     values = blocks.run_ngspice(blocks.staircase_deck(header, netlist), work / "blocks", "blocks")
@@ -54,6 +59,11 @@ def main():
         print(f"code_transistor_{frame} = {transistor_code}")
         print(f"code_model_{frame} = {model_code}")
         print(f"code_diff_{frame}_lsb = {difference}")
+    print(f"decisions = {len(judged)}")
+    print(f"decisions_against = {sum(1 for _, difference, high_p in judged if (difference > 0) != bool(high_p))}")
+    print(f"decision_against_max_mv = {worst * 1e3:.4f}")
+    print(f"held_cubic_signed_mv_per_v3 = {parameters['pedestal'][3] * 1e3:.4f}")
+    print(f"held_cubic_mv_per_v3 = {abs(parameters['pedestal'][3]) * 1e3:.4f}")
     print(f"code_neg_fs = {transistor_codes[8]}")
     print(f"code_pos_fs = {transistor_codes[9]}")
     print(f"code_diff_max_lsb = {largest}")
@@ -62,6 +72,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (blocks.BlockRunError, converter.ModelError, transistor_sequence.SequenceError, KeyError, ValueError) as error:
+    except (blocks.BlockRunError, converter.ModelError, transistor_sequence.SequenceError, decisions.DecisionError,
+            KeyError, ValueError) as error:
         print(f"model_match: {error}", file=sys.stderr)
         sys.exit(1)

@@ -213,11 +213,13 @@ def run_bench(bench, header, netlist, work, settings, minutes=30, cosim=True):
     return text
 
 
-def run_sequence(header, netlist, work, trim_code=8, minutes=30):
-    """dc_sweep's DC sequence with its two range points, as ten (vin, code) pairs."""
+def run_sequence(header, netlist, work, trim_code=8, minutes=30, decisions=False):
+    """dc_sweep's DC sequence with its two range points, as ten (vin, code) pairs. With decisions,
+    the deck also writes the top plates and the comparator to decisions.txt in work."""
     if not 0 <= trim_code <= 15:
         raise SequenceError(f"trim code {trim_code} is outside 0 to 15")
-    text = run_bench(BENCH, header, netlist, work, {"trim_code": trim_code, "points": FRAMES}, minutes)
+    settings = {"trim_code": trim_code, "points": FRAMES, "decisions": 1 if decisions else 0}
+    text = run_bench(BENCH, header, netlist, work, settings, minutes)
     return parse_codes(text)
 
 

@@ -1,4 +1,4 @@
-"""Tests of the model's measurement code: spectrum, block fit, trim and model comparison."""
+"""Tests of the model's measurement code: spectrum, block fit, trim, model comparison and decisions."""
 
 import math
 import sys
@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import blocks  # noqa: E402
 import converter  # noqa: E402
+import decisions  # noqa: E402
 import linearity  # noqa: E402
 import model_match  # noqa: E402
 import spectrum  # noqa: E402
@@ -228,3 +229,93 @@ class DcSweepHalves(unittest.TestCase):
             dc_sweep.figure("i_analog_ua = 6.9\ni_analog_ua = 7.0\n", "i_analog_ua")
         with self.assertRaises(dc_sweep.transistor_sequence.SequenceError):
             dc_sweep.figure("nothing\n", "i_analog_ua")
+
+
+class Decisions(unittest.TestCase):
+    """A warm-up frame, then one evaluation per entry: plate difference in V and the decision."""
+    vdd = 1.8
+    step = 10e-12
+    period = 31.25e-9
+
+    def waves(self, cases, kick=0.0):
+        count = int((2 + len(cases)) * self.period / self.step)
+        time = numpy.arange(count) * self.step
+        waves = {name: numpy.zeros(count) for name in decisions.COLUMNS}
+        waves["top_p"][:] = 0.9
+        waves["top_n"][:] = 0.9
+        # valid pulses in the warm-up frame and at the end
+        waves["valid"][(time > 0.2 * self.period) & (time < 0.6 * self.period)] = self.vdd
+        waves["valid"][time > (1.5 + len(cases)) * self.period] = self.vdd
+        for index, (difference, high_p) in enumerate(cases):
+            rise = (1 + index) * self.period
+            fall = rise + self.period / 2
+            held = (time > rise - 5e-9) & (time < fall)
+            waves["top_p"][held] = 0.9 + difference / 2
+            waves["top_n"][held] = 0.9 - difference / 2
+            # a kick against the plates' sign right after the edge, which a late read would take
+            kicked = (time > rise + 0.05e-9) & (time < fall)
+            waves["top_p"][kicked] -= kick * numpy.sign(difference)
+            waves["comp_clk"][(time >= rise) & (time < fall)] = self.vdd
+            decided = (time > rise + 1e-9) & (time < fall + 5e-9)
+            waves["comp_p"][decided] = self.vdd * high_p
+            waves["comp_n"][decided] = self.vdd * (1 - high_p)
+        return time, waves
+
+    def test_known_worst_both_orders(self):
+        cases = [(3e-3, 1), (-2e-3, 1), (0.7e-3, 0), (-4e-3, 0)]
+        judged, worst = decisions.against(*self.waves(cases), self.vdd)
+        self.assertEqual(len(judged), 4)
+        self.assertAlmostEqual(worst, 2e-3, delta=1e-6)
+        judged, worst = decisions.against(*self.waves(cases[::-1]), self.vdd)
+        self.assertAlmostEqual(worst, 2e-3, delta=1e-6)
+        self.assertEqual([high_p for _, _, high_p in judged], [0, 0, 1, 1])
+
+    def test_sign_of_the_plates(self):
+        # one right decision at 3 mV and one wrong at 0.5 mV; swapped plates would give 3 mV
+        time, waves = self.waves([(3e-3, 1), (0.5e-3, 0)])
+        self.assertAlmostEqual(decisions.against(time, waves, self.vdd)[1], 0.5e-3, delta=1e-6)
+        waves["top_p"], waves["top_n"] = waves["top_n"], waves["top_p"]
+        self.assertAlmostEqual(decisions.against(time, waves, self.vdd)[1], 3e-3, delta=1e-6)
+
+    def test_read_before_the_edge(self):
+        # a 10 mV kick after the edge must not count
+        judged, worst = decisions.against(*self.waves([(1e-3, 1), (-1e-3, 0)], kick=10e-3), self.vdd)
+        self.assertEqual(worst, 0.0)
+        self.assertAlmostEqual(judged[0][1], 1e-3, delta=1e-6)
+
+    def test_none_against(self):
+        self.assertEqual(decisions.against(*self.waves([(1e-3, 1), (-1e-3, 0)]), self.vdd)[1], 0.0)
+
+    def test_undecided_outputs(self):
+        time, waves = self.waves([(1e-3, 1)])
+        waves["comp_n"][:] = waves["comp_p"]
+        with self.assertRaises(decisions.DecisionError):
+            decisions.against(time, waves, self.vdd)
+
+    def test_no_frame(self):
+        time, waves = self.waves([(1e-3, 1)])
+        waves["valid"][:] = 0.0
+        with self.assertRaises(decisions.DecisionError):
+            decisions.against(time, waves, self.vdd)
+
+    def test_file(self):
+        time, waves = self.waves([(2e-3, 0), (1e-3, 1)])
+        table = numpy.column_stack([column for name in decisions.COLUMNS for column in (time, waves[name])])
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "decisions.txt"
+            numpy.savetxt(path, table)
+            read_time, read_waves = decisions.read_waveforms(path)
+            self.assertAlmostEqual(decisions.against(read_time, read_waves, self.vdd)[1], 2e-3, delta=1e-6)
+            numpy.savetxt(path, table[:, :-2])
+            with self.assertRaises(decisions.DecisionError):
+                decisions.read_waveforms(path)
+            garbled = table.copy()
+            garbled[40, 3] = numpy.nan
+            numpy.savetxt(path, garbled)
+            with self.assertRaises(decisions.DecisionError):
+                decisions.read_waveforms(path)
+            path.write_text("time value\n")
+            with self.assertRaises(decisions.DecisionError):
+                decisions.read_waveforms(path)
+        with self.assertRaises(decisions.DecisionError):
+            decisions.read_waveforms(Path("no_such_folder") / "decisions.txt")

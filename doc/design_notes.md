@@ -82,7 +82,17 @@ The power-down row passes at every corner, but at ff_hot with little margin: the
 
 ## Held difference drifts in held frames (test_pin)
 
-In the held frames of the test_pin bench the top-plate difference moves by 0.07 to 0.08 mV a frame at every corner, with the input stepping between -1.40 V and +1.40 V. The rate does not change with corner, so it is probably not leakage, and may be the solver's charge error at reltol = 1e-4 or a small net charge left by each conversion. We did not trace it. The bench's feedthrough figure therefore takes the +1.40 V frame against the mean of the two -1.40 V frames around it, which cancels a steady drift. Without that the best-code figure would read about 9 dB worse and still pass. Over the 128 conversions a code of the production trim the drift would reach about 3 LSB, which the trim's alternated order and fresh samples must cancel.
+In the held frames of the test_pin bench the top-plate difference moved by 0.07 to 0.08 mV a frame at every corner, with the input stepping between -1.40 V and +1.40 V. Over the 128 conversions a code of the production trim that would reach about 3 LSB. The rate did not change with corner, so it was unlikely to be leakage. Four `signoff sim` runs of the bench at tt, each with one solver setting changed, traced it (the held difference of frames 2 and 4, both at -1.40 V and two frames apart):
+
+| Solver settings | Drift a frame |
+|---|---|
+| reltol 1e-4, device bypass on, trtol 20 (the bench as it was) | 0.074 mV |
+| trtol 7 | 0.082 mV |
+| reltol 1e-5 | 0.005 mV |
+| device bypass off | 0.002 mV |
+| reltol 1e-5, bypass off, trtol 7 | 0.001 mV |
+
+So the drift was the solver's, from device bypass. Bypass skips a device's evaluation while its terminal voltages move little, which on a floating plate leaves a small charge error at each of the frame's steps, always with the same sign because every held frame repeats the same decisions. The comparator's kick is not its cause. The bench now runs with bypass off, which cost no time (57.9 s against 57.5 s of analysis), and the feedthrough bench already had it off for the same reason. The bench still takes the +1.40 V frame against the mean of the two -1.40 V frames around it. dc_sweep and the transistor sequence keep bypass on for the routed logic's sake, where it can move a held plate by up to about 0.07 mV within a frame, a tenth of the 0.5 mV that the decision check allows.
 
 ## Held difference compressed near full scale (sampling network)
 
