@@ -1,4 +1,4 @@
-bootstrap stress: largest terminal difference of any bootstrap device and the boost at the end of tracking
+bootstrap stress: largest terminal difference of any bootstrap device, the boost at the end of tracking and the charge that vin feeds into the bootstrap at switch-off
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bootstrap.spice
@@ -24,9 +24,11 @@ rsrcn srcn vinn 100
 vclock clock 0 pulse(0 {vdd} 50n 0.2n 0.2n 125n 500n)
 xbuffer clock 0 0 vdda vdda sample sky130_fd_sc_hd__clkbuf_4
 
-* bootstraps
-xbootp vinp gatep sample vdda 0 bootstrap
-xbootn vinn gaten sample vdda 0 bootstrap
+* bootstraps, each vin pin through its own current probe
+vsensep vinp bootinp 0
+vsensen vinn bootinn 0
+xbootp bootinp gatep sample vdda 0 bootstrap
+xbootn bootinn gaten sample vdda 0 bootstrap
 
 * their load, arrays at the initial state and trim code 0
 xcore vinp vinn topp topn gatep gaten 0 0 0 0 vdda 0 sampler_core
@@ -45,14 +47,20 @@ let stress = 0
 let when = 0
 set worst = none
 let boost = 10
-set first = ( sampleb sampleb sample sampleb sample slow slow slow lateb lateb lateb vdda
-+ vdda gate bottom bottom bottom bottom bottom gate gate pgate pgate pgate
-+ sample gate vdda middle middle pulldelay pulldelay pulldelay pulldown
-+ pulldown pulldown middle pullstack pullstack pulldown pulldelay pulldown )
-set second = ( sample vdda vdda vss vss sampleb vdda vss slow vdda vss gate
-+ top top sampleb vss lateb gate vin vin pgate top bottom sample
-+ bottom middle middle sampleb vss sampleb vdda vss pulldelay
-+ vdda vss pulldown sample vdda pullstack pullstack sample )
+let charge = 0
+let charge_early = 0
+let missing = 0
+set first = ( sampleb sampleb sample sampleb sample slow slow slow lateb lateb lateb top vdda vdda
++ gate bottom bottom pulldown bottom bottom bottom inputgate gate pgate pgate gate pgate
++ sample gate vdda middle middle pulldown pulldelay pulldelay pulldelay pullstack
++ pullstack pulldown pulldown pulldelay pulldown cutkick cutkick cutkick cutb cut cutb
++ cutb cut cutb cutb cut cut cutbstack cutbstack inputgate inputgate cutb cutb vdda
++ cutbsource cutbsource )
+set second = ( sample vdda vdda vss vss sampleb vdda vss slow vdda vss bottom gate top top pulldown
++ vss vss lateb inputgate vin vin pgate top bottom bottom sample bottom middle middle
++ pulldown vss vdda sampleb vdda vss sample vdda pulldelay pullstack pullstack sample
++ sample vdda vss sample cutkick cut top top cutbstack bottom cutbstack bottom bottom
++ gate cut top vdda cutbsource cutbsource sampleb vss )
 
 * full-scale tone, then 0.2 V on one side and 1.6 V on the other
 foreach case 1 2
@@ -63,13 +71,15 @@ foreach case 1 2
     alterparam ampn = 0
     reset
   end
-  save sample vdda vinp vinn gatep gaten
+  save sample vdda vinp vinn gatep gaten vsensep#branch vsensen#branch
   + xbootp.sampleb xbootp.slow xbootp.lateb xbootp.top xbootp.bottom xbootp.pgate xbootp.middle
   + xbootn.sampleb xbootn.slow xbootn.lateb xbootn.top xbootn.bottom xbootn.pgate xbootn.middle
   + xbootp.pulldelay xbootp.pulldown xbootp.pullstack xbootn.pulldelay xbootn.pulldown xbootn.pullstack
-* The largest stress is a 15 ps undershoot of pulldown as tracking ends. With the default
-* truncation tolerance the steps miss up to 50 mV of it, so trtol is 0.1, good to about 1 mV.
-* The 1 ns step limit is for the tone between edges.
+  + xbootp.inputgate xbootp.cut xbootp.cutb xbootp.cutkick xbootp.cutbstack xbootp.cutbsource
+  + xbootn.inputgate xbootn.cut xbootn.cutb xbootn.cutkick xbootn.cutbstack xbootn.cutbsource
+* pulldown undershoots for 15 ps as tracking ends. With the default truncation tolerance the
+* steps miss up to 50 mV of it, so trtol is 0.1, good to about 1 mV. The 1 ns step limit is for
+* the tone between edges.
   tran 0.1n 2.05u 0 1n
 
   foreach side p n
@@ -88,10 +98,16 @@ foreach case 1 2
     let pulldelay = v(xboot{$side}.pulldelay)
     let pulldown = v(xboot{$side}.pulldown)
     let pullstack = v(xboot{$side}.pullstack)
+    let inputgate = v(xboot{$side}.inputgate)
+    let cut = v(xboot{$side}.cut)
+    let cutb = v(xboot{$side}.cutb)
+    let cutkick = v(xboot{$side}.cutkick)
+    let cutbstack = v(xboot{$side}.cutbstack)
+    let cutbsource = v(xboot{$side}.cutbsource)
 
 *   every pair of nodes that one device spans
     let pair = 1
-    repeat 41
+    repeat 63
       set one = $first[$&pair]
       set two = $second[$&pair]
       let spread = abs($one - $two)
@@ -114,11 +130,55 @@ foreach case 1 2
         let const.boost = lowest
       end
     end
+
+*   charge that vin feeds at each switch-off
+*   From pulldown, which drives both pull-downs, rising through half supply to the gate falling
+*   through vin + 0.4 V. The main switch's fingers need at least 0.66 V of drive for 100 nA W/L
+*   at 50 mV (ff_hot, vin 0.2 V), so the window closes after the switch has opened. The early
+*   figure starts as sample falls through half supply and counts the cut as well. Each time is
+*   preset, so a window that is not found counts as missing instead of reusing the last one.
+    let half = vdda[0] / 2
+    let drive = gate - vin
+    let feed = i(vsense{$side})
+    foreach frame 1 2 3 4
+      let t_sample = -1
+      let t_pull = -1
+      let t_open = -1
+      meas tran t_sample when sample=$&half fall=$frame
+      if t_sample > 0
+        meas tran t_pull when pulldown=$&half rise=1 td=$&t_sample
+        meas tran t_open when drive=0.4 fall=1 td=$&t_sample
+      end
+      if t_pull > 0 and t_open > t_pull
+        let fed = 1
+        let fed_early = 1
+        meas tran fed integ feed from=$&t_pull to=$&t_open
+        meas tran fed_early integ feed from=$&t_sample to=$&t_open
+        if abs(fed) > const.charge
+          let const.charge = abs(fed)
+        end
+        if abs(fed_early) > const.charge_early
+          let const.charge_early = abs(fed_early)
+        end
+      else
+        echo "no switch-off window: side $side, case $case, frame $frame"
+        let const.missing = const.missing + 1
+      end
+    end
   end
+end
+
+* a missing window prints both charges as 1e15 fC
+if const.missing > 0
+  let const.charge = 1
+  let const.charge_early = 1
 end
 
 echo "v_stress_max_v = $&const.stress"
 echo "boost_min_v = $&const.boost"
+let q_vin_max_fc = const.charge * 1e15
+let q_vin_from_sample_fc = const.charge_early * 1e15
+print q_vin_max_fc q_vin_from_sample_fc
 echo "worst pair: $worst at $&const.when s"
 .endc
 
