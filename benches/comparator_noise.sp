@@ -44,15 +44,20 @@ lholdyn xfrozen.yn vdda 1m
 
 .control
 * a .save line would also empty the noise plots
-save v(clk) v(xtimed.yp) v(xtimed.yn) v(vdda)
+save v(clk) v(xtimed.xp) v(xtimed.xn) v(xtimed.yp) v(xtimed.yn) v(vdda)
 tran 10p 20n
 let half = v(vdda)[0]/2
+* Integration starts once the x nodes fall 20 mV below the supply, not at the clock edge, because
+* the tail first spends up to a nanosecond falling on its own capacitor while x stays up.
+let start_level = v(vdda)[0] - 0.02
+let drain_mid = (v(xtimed.xp)+v(xtimed.xn))/2
 * integration ends as the latch nodes fall a quarter supply, near one pfet threshold
 let level = 0.75*v(vdda)[0]
 let latch_mid = (v(xtimed.yp)+v(xtimed.yn))/2
 meas tran edge when v(clk)=$&half rise=1
+meas tran started when drain_mid=$&start_level fall=1 td=$&edge
 meas tran integrated when latch_mid=$&level fall=1
-let t_integrate = integrated - edge
+let t_integrate = integrated - started
 let t_integrate_ns = 1e9*t_integrate
 let bandwidth = 1/(2*t_integrate)
 echo t_integrate_ns = $&t_integrate_ns
