@@ -6,10 +6,15 @@
 * The tail is weak and loaded, so it falls over about half a nanosecond at the clock edge. The
 * pair's gate charge then leaves the floating top plates slowly enough for the bottom-plate lines
 * to hold their levels.
-* 0.42/0.4: low pair overdrive, 2.35 ns at 1 mV at ss_cold
+* 0.42/0.4: low pair overdrive, 3.2 ns at 1 mV at ss_cold
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* about 50 fF: a larger one leaves the tail lower in reset and adds input load there
+* about 50 fF: the tail's fall rate
 xtailcap tail vdda tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+* The tail goes to vdda in reset, so both input devices are off whatever the plates hold. A tail
+* left floating sits a threshold below the higher input, which turns that device on alone, and
+* the plates' capacitance then depends on their difference: the 128-unit halves stepped 0.8%
+* further down than up at ff_hot.
+xtailup tail clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input pair
 * 3.2 um2 each: pair offset sigma near 3 mV
