@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""dc_sweep: the eight DC points on the whole converter, logic on transistors, as two runs at once."""
+"""dc_sweep: the eight DC points on the whole converter, logic on transistors, as three runs at once."""
 
 import os
 import re
@@ -15,8 +15,8 @@ import transistor_sequence  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "dc_sweep.sp"
 POINTS = [-1.33, -0.95, -0.57, -0.19, 0.19, 0.57, 0.95, 1.33]
-HALF = len(POINTS) // 2
-# with --reach the second half also converts the two range points, as frames 9 and 10
+PARTS = [POINTS[:3], POINTS[3:6], POINTS[6:]]
+# with --reach the last part also converts the two range points, as frames 9 and 10
 REACH = [-1.40, 1.40]
 CURRENTS = ("i_analog_ua", "i_logic_ua")
 
@@ -28,6 +28,14 @@ def settings(points):
     return values
 
 
+def mean_current(values, parts):
+    """The parts' currents weighted by the frames each was averaged over, one fewer than its points."""
+    frames = [len(points) - 1 for points in parts]
+    if len(values) != len(parts) or min(frames) < 1:
+        raise transistor_sequence.SequenceError(f"{len(values)} currents for parts of {[len(p) for p in parts]} points")
+    return sum(value * count for value, count in zip(values, frames)) / sum(frames)
+
+
 def figure(text, name):
     found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.M)
     if len(found) != 1:
@@ -36,23 +44,23 @@ def figure(text, name):
 
 
 def main():
-    # Each half runs after its own warm-up frame, so the longest run of CI takes five frames
+    # Each part runs after its own warm-up frame, so the longest run of CI takes four frames
     # instead of nine, and benches/dc_codes.tcl then fits all eight codes together.
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     work = Path(os.environ["SIGNOFF_DIR"])
-    halves = [POINTS[:HALF], POINTS[HALF:] + (REACH if "--reach" in sys.argv[1:] else [])]
-    logs = [None, None]
+    parts = PARTS[:-1] + [PARTS[-1] + (REACH if "--reach" in sys.argv[1:] else [])]
+    logs = [None] * len(parts)
     errors = []
 
     def run(index):
         try:
-            logs[index] = transistor_sequence.run_bench(DECK, header, netlist, work / f"half_{index + 1}",
-                                                        settings(halves[index]), cosim=False)
+            logs[index] = transistor_sequence.run_bench(DECK, header, netlist, work / f"part_{index + 1}",
+                                                        settings(parts[index]), cosim=False)
         except (transistor_sequence.SequenceError, OSError) as error:
-            errors.append(f"half {index + 1}: {error}")
+            errors.append(f"part {index + 1}: {error}")
 
-    threads = [threading.Thread(target=run, args=(index,)) for index in range(2)]
+    threads = [threading.Thread(target=run, args=(index,)) for index in range(len(parts))]
     for thread in threads:
         thread.start()
     for thread in threads:
@@ -60,23 +68,22 @@ def main():
     if errors:
         raise transistor_sequence.SequenceError("; ".join(errors))
 
-    # both halves' frames in one log for the fit, numbered 1 to 8
+    # every part's frames in one log for the fit, numbered 1 to 8
     merged = []
     frame = 0
     for index, text in enumerate(logs):
-        pairs = transistor_sequence.parse_codes(text, len(halves[index]))
-        for (vin, code), level in zip(pairs, halves[index]):
+        pairs = transistor_sequence.parse_codes(text, len(parts[index]))
+        for (vin, code), level in zip(pairs, parts[index]):
             if abs(vin - level) > 1e-6:
-                raise transistor_sequence.SequenceError(f"half {index + 1} converted {vin} V for {level} V")
+                raise transistor_sequence.SequenceError(f"part {index + 1} converted {vin} V for {level} V")
             frame += 1
             merged += [f"vin_{frame} = {vin:g}", f"code_{frame} = {code}"]
     (work / "codes.log").write_text("\n".join(merged) + "\n")
     print("\n".join(merged))
 
-    # currents, the mean of the two halves, each over its whole frames after its first point
+    # currents over every part's whole frames after its first point
     for name in CURRENTS:
-        values = [figure(text, name) for text in logs]
-        print(f"{name} = {sum(values) / len(values):.4f}")
+        print(f"{name} = {mean_current([figure(text, name) for text in logs], parts):.4f}")
 
     fit = subprocess.run(["tclsh", str(ROOT / "benches" / "dc_codes.tcl"), str(work / "codes.log")],
                          capture_output=True, text=True)

@@ -88,7 +88,9 @@ cvalid valid 0 2f
 * KLU and device bypass cut the CPU time of the logic's 1500 transistors by a third. reltol must
 * stay at 1e-4, because 1e-3 moved a code by 47 LSB; dc_sweep_tight checks it against 1e-5.
 * A 4 ns step limit between edges saves a tenth and left the codes unchanged.
-.options reltol=1e-4 klu bypass=1 trtol=20 vntol=1e-5 abstol=1e-10
+* trtol is 7, because at 20 the steps skipped over the comparator's half-nanosecond tail edge, and
+* the co-simulated sequence at ff_hot then decided against up to 1.46 mV of plate difference.
+.options reltol=1e-4 klu bypass=1 trtol=7 vntol=1e-5 abstol=1e-10
 .tran 1n {tstop} 0 4n
 
 .control

@@ -87,7 +87,8 @@ cvalid valid 0 2f
 * solver settings
 * abstol at 1e-12 A, because the power-down figure is a fraction of a nanoampere.
 * Device bypass stays off: it let the held plates drift by 0.07 mV a frame, and costs no time here.
-.options reltol=1e-4 klu bypass=0 trtol=20 vntol=1e-5 abstol=1e-12
+* trtol is 7, as in dc_sweep, for the comparator's slow tail edge.
+.options reltol=1e-4 klu bypass=0 trtol=7 vntol=1e-5 abstol=1e-12
 .tran 1n {tstop}
 
 .control

@@ -216,7 +216,22 @@ class Linearity(unittest.TestCase):
             linearity.transitions(inputs[::-1], codes[::-1])
 
 
-class DcSweepHalves(unittest.TestCase):
+class DcSweepParts(unittest.TestCase):
+    def test_parts_cover_the_points_once(self):
+        import dc_sweep
+        self.assertEqual(sum(dc_sweep.PARTS, []), dc_sweep.POINTS)
+
+    def test_current_weighted_by_frames(self):
+        import dc_sweep
+        parts = [[1, 2, 3], [4, 5]]
+        # two frames of 6 uA and one of 9 uA, in both orders
+        self.assertAlmostEqual(dc_sweep.mean_current([6.0, 9.0], parts), 7.0)
+        self.assertAlmostEqual(dc_sweep.mean_current([9.0, 6.0], parts[::-1]), 7.0)
+        with self.assertRaises(dc_sweep.transistor_sequence.SequenceError):
+            dc_sweep.mean_current([6.0], parts)
+        with self.assertRaises(dc_sweep.transistor_sequence.SequenceError):
+            dc_sweep.mean_current([6.0, 9.0], [[1, 2], [3]])
+
     def test_settings(self):
         import dc_sweep
         values = dc_sweep.settings([0.19, 0.57])
