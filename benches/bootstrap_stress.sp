@@ -51,16 +51,18 @@ let charge = 0
 let charge_early = 0
 let missing = 0
 set first = ( sampleb sampleb sample sampleb sample slow slow slow lateb lateb lateb top vdda vdda
-+ gate bottom bottom pulldown bottom bottom bottom inputgate gate pgate pgate gate pgate
-+ sample gate vdda middle middle pulldown pulldelay pulldelay pulldelay pullstack
-+ pullstack pulldown pulldown pulldelay pulldown cutkick cutkick cutkick cutb cut cutb
-+ cutb cut cutb cutb cut cut cutbstack cutbstack inputgate inputgate cutb cutb vdda
-+ cutbsource cutbsource )
++ gate bottom bottom pulldown bottom bottom bottom inputgate gate pgate pgate gate pgate sample gate
++ vdda middle middle pulldown pulldelay pulldelay pulldelay pullstack pullstack pulldown pulldown
++ pulldelay pulldown cutkick cutkick cutkick cutb cut cutb cutb cut cutb cutb cut cut cutbstack
++ cutbstack inputgate inputgate cutb cutb vdda cutbsource cutbsource cut cut vdda cutreset cutreset
++ cutresetstack cutresetstack cutresetstack cutreset cutresetstack stacktie cutresetstack sample
++ lateb )
 set second = ( sample vdda vdda vss vss sampleb vdda vss slow vdda vss bottom gate top top pulldown
-+ vss vss lateb inputgate vin vin pgate top bottom bottom sample bottom middle middle
-+ pulldown vss vdda sampleb vdda vss sample vdda pulldelay pullstack pullstack sample
-+ sample vdda vss sample cutkick cut top top cutbstack bottom cutbstack bottom bottom
-+ gate cut top vdda cutbsource cutbsource sampleb vss )
++ vss vss lateb inputgate vin vin pgate top bottom bottom sample bottom middle middle pulldown vss
++ vdda sampleb vdda vss sample vdda pulldelay pullstack pullstack sample sample vdda vss sample
++ cutkick cut top top cutbstack bottom cutbstack bottom bottom gate cut top vdda cutbsource
++ cutbsource sampleb vss vdda cutreset cutreset cutresetstack vss vss lateb sample sample vdda vdda
++ stacktie stacktie stacktie )
 
 * full-scale tone, then 0.2 V on one side and 1.6 V on the other
 foreach case 1 2
@@ -77,6 +79,7 @@ foreach case 1 2
   + xbootp.pulldelay xbootp.pulldown xbootp.pullstack xbootn.pulldelay xbootn.pulldown xbootn.pullstack
   + xbootp.inputgate xbootp.cut xbootp.cutb xbootp.cutkick xbootp.cutbstack xbootp.cutbsource
   + xbootn.inputgate xbootn.cut xbootn.cutb xbootn.cutkick xbootn.cutbstack xbootn.cutbsource
+  + xbootp.cutreset xbootp.cutresetstack xbootp.stacktie xbootn.cutreset xbootn.cutresetstack xbootn.stacktie
 * pulldown undershoots for 15 ps as tracking ends. With the default truncation tolerance the
 * steps miss up to 50 mV of it, so trtol is 0.1, good to about 1 mV. The 1 ns step limit is for
 * the tone between edges.
@@ -104,10 +107,13 @@ foreach case 1 2
     let cutkick = v(xboot{$side}.cutkick)
     let cutbstack = v(xboot{$side}.cutbstack)
     let cutbsource = v(xboot{$side}.cutbsource)
+    let cutreset = v(xboot{$side}.cutreset)
+    let cutresetstack = v(xboot{$side}.cutresetstack)
+    let stacktie = v(xboot{$side}.stacktie)
 
 *   every pair of nodes that one device spans
     let pair = 1
-    repeat 63
+    repeat 77
       set one = $first[$&pair]
       set two = $second[$&pair]
       let spread = abs($one - $two)

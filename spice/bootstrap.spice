@@ -63,8 +63,8 @@ xpulldelayedn pulldown pulldelay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 a
 * through a capacitor, which turns cut high and the input nfet off. cutkick kicks cut high at the
 * same time and gives back most of the charge that the first kick drew out of the domain. The
 * rising sample kicks both back, helped by the cascode from cutbsource, which also holds cutb on
-* the bottom node through the hold and after power-up. The nfets here share the bottom node's
-* p-well and the pfets the top node's n-well.
+* the bottom node through the hold and after power-up, and by the forced reset below. The nfets
+* here share the bottom node's p-well and the pfets the top node's n-well.
 xkickp cutkick sample vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 um: cutkick rises within the sample edge
 xkickn cutkick sample vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xkickcutb cutb sample sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75  $ 7 fF: over twice the cutb node, so the kick takes it past the inverter
@@ -83,5 +83,18 @@ xinputcut inputgate cut bottom bottom sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 xcutbcascode cutb vdda cutbsource cutbsource sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 0.5 um: weaker than the stack, cutb stays within 60 mV of the bottom node
 xcutbtie cutbsource sampleb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 um: cutb is past the inverter as the gate rises, L 0.18 um: off in hold
 xcutbrelease cutbsource sampleb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* forced reset as tracking starts
+* The kick alone left the latch cut through tracking on one side of a mismatch sample at ff_hot,
+* so the input nfet never tied the bottom node to vin. While sample is high and lateb still holds
+* the bottom node at ground, this stack pulls cut to ground outright. As hold starts both inner
+* nodes go to vdda, so the cascode sees no more than the top node less vdda, and the lower one
+* goes back to ground only once lateb has risen, after the kick on cut has settled.
+xcutcascode cut vdda cutreset cutreset sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 um: little load on cut, own p-well on cutreset
+xcutresetsample cutreset sample cutresetstack vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L 0.25 um: off across the supply in hold
+xcutresetlate cutresetstack lateb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcutresettie cutreset sample vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ L 0.18 um: off across the supply in tracking
+xcutstacktie cutresetstack sample stacktie vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcutstacklate stacktie lateb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ off with lateb, so no current flows in hold
 
 .ends bootstrap
