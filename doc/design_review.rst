@@ -6,8 +6,11 @@ specification, the plan and the locked limits. A second reading of the plan late
 (C1 to C3). The first landed converter was then read as netlists, benches and waveforms, together with
 the plan of the drawn core, the crossed corners and the test-pin bench, which added L1 to L11. The step
 that brought the model, the production trim and the logic's bench and flow was read against the CPU
-budget and the interfaces between the model and the transistors, which added M1 to M3. The table keeps
-each finding that held, with the fix and the run or test that covers it now.
+budget and the interfaces between the model and the transistors, which added M1 to M3. The converter
+that completed the specification was read again as netlists, benches and waveforms, with scratch
+variants of the model's staircase run and of the co-simulated DC sequence, which added S1 to S5, and
+the plan beyond the specification was read by hand calculation, which added T1. The table keeps each
+finding that held, with the fix and the run or test that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +225,57 @@ each finding that held, with the fix and the run or test that covers it now.
      - ``make tight-codes`` runs ``dc_sweep_tight`` at tt and ff_hot, and ``model_match`` prints the
        transistor-minus-model difference of every code.
      - The recorded codes in the datasheet.
+   * - S1
+     - The bootstrap grounded its bottom node while the input nfet still conducted, so each input was
+       pulled towards ground through its 100 ohm source as the switch opened. The held difference
+       was compressed by 4.7 mV at +-1.4 V (a cubic of -1.24e-3 V/V3 at tt).
+     - serious
+     - The input nfet has a gate of its own in the floating domain, cut by a latch that sample kicks
+       through two small MIM capacitors before the bottom node is grounded. The bottom node, the top
+       node and the gate then fall together, and vin feeds only the switch's own capacitances. The
+       datasheet states the 100 ohm source and the charge that the input draws.
+     - Project rows ``held_cubic`` (``model_match``, at most 0.2 mV/V3 at every corner) and
+       ``bootstrap_vin_charge`` (``bootstrap``, at most 1 fC); ``bootstrap_stress``,
+       ``bootstrap_boost`` and ``reenable_margin`` on the new order.
+   * - T1
+     - Pulling the gate down first would still have emptied the boot capacitor out of vin through the
+       pass and charging pfets, about 30 fC for each 0.1 V of the top node.
+     - serious
+     - The input nfet is turned off before anything pulls the floating domain, so the pass pfet can
+       stay on, the gate stays within the boost of the top node, and no stress window needs timing.
+       The design note on the held difference gives the reason for this order.
+     - ``bootstrap_vin_charge``, and ``q_vin_from_sample_fc`` printed beside it with the cut
+       included.
+   * - S2
+     - The comparator's common-mode kick at the start of evaluation, followed twice as far by the
+       lines that pfets hold at vref as by those that nfets hold at ground, made decisions of the
+       co-simulated DC sequence at tt go against up to 2.16 mV.
+     - serious
+     - The comparator's tail falls over about half a nanosecond and cascodes shield the pair from the
+       x nodes. Every driver's pfet has its nfet's on-resistance, with nfet fingers that track the
+       pfet over corners and a gate capacitor that makes up the on pfet's channel. The whole-converter
+       decks step at trtol 7, which resolves the slower edge.
+     - Project rows ``plate_kick`` (``plate_kick``, at most 0.5 mV in the first ns at a full-scale code)
+       and ``decision_against`` (``model_match``, at most 0.5 mV), both at every corner; the tests of
+       ``model/decisions.py`` in ``tests/test_model.py``.
+   * - S3
+     - ``model_agreement`` sat at its 1 LSB limit at every corner, and the model carried only the
+       offset bench's offset.
+     - moderate
+     - S2's fix at its cause. The comparator's tail is also held at vdda in reset, because a floating
+       tail made each plate's capacitance depend on the plates' difference and the 128-unit halves
+       step 0.8% further down than up at ff_hot.
+     - ``model_agreement``, with every code's difference printed by ``model_match``; the README gives
+       the margin at each corner.
+   * - S4
+     - Power-down leakage of 848 nA at ff_hot left 15% of margin against the 1000 nA row.
+     - moderate
+     - Devices off across the supply in hold are longer or stacked, and the comparator's output
+       inverters take their supply through a header that is off in reset.
+     - Project row ``power_down_current``, now at most 250 nA at every corner.
+   * - S5
+     - ``.ci/run`` checked the flow scripts at a default FLOW_HOME without exporting it, so the flow
+       stopped with a Tcl error where the variable was unset.
+     - moderate
+     - ``.ci/run`` exports the default it checks.
+     - CI on a clean clone run with an empty environment apart from PATH, HOME and PDK_ROOT.

@@ -16,20 +16,20 @@ Both inputs are sampled on the top plates of two 512-unit cap_mim_m3_1 arrays by
 
 ## Results
 
-Every figure below is from the CI run of commit a5eb8db (`.ci/run` on a clean clone, `signoff run` on both configurations), which the CI runs of commits 8eb2a3a and f65af90 (the final one) repeated figure for figure, unless a row names the model. sampler_core is its C-only extraction from layout/sampler_core.tcl, the logic is its routed netlist from the stock OpenROAD flow, and every other block is its schematic with estimated wire loads. Worst means worst over the corners tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C), and over three mismatch samples where a row has them. `signoff run signoff/sampler_core.toml` ends SIGNOFF PASS, and `signoff run signoff/sar_adc.toml` ends SIGNOFF OPEN with only the two bootstrap rows below open, both shown out of reach.
+Every figure below is from the CI run of commit 97a112b (`.ci/run` on a clean clone with an empty environment apart from PATH, HOME and PDK_ROOT, `signoff run` on both configurations), unless a row names the model. sampler_core is its C-only extraction from layout/sampler_core.tcl, the logic is its routed netlist from the stock OpenROAD flow, and every other block is its schematic with estimated wire loads. Worst means worst over the corners tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C), and over three mismatch samples where a row has them. `signoff run signoff/sampler_core.toml` ends SIGNOFF PASS, and `signoff run signoff/sar_adc.toml` ends SIGNOFF OPEN with only the two bootstrap-stress rows below open, both shown out of reach.
 
 | Row of the specification | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| feedthrough_trimmed, best trim code | at most -72 dB | -89.5 dB | ss_cold (tt -95.9, ff_hot -93.8), code 8 | met on the extracted core |
-| feedthrough_trimmed_typical (stretch) | at most -80 dB | -95.9 dB | tt | met on the extracted core |
-| conversion_typical, eight DC inputs after endpoint fit | at most 2 LSB | 0.57 LSB | tt | met |
-| dc_linearity, the same at every corner | at most 2 LSB | 0.86 LSB | ss_cold (tt 0.57, ff_hot 0.43) | met |
-| supply_current, analog and reference | at most 70 uA | 6.83 uA | tt | met |
-| comparator_delay at 1 mV | at most 6 ns | 1.06 ns | ss_cold | met |
-| comparator_offset, sigma of 30 seeds | at most 6 mV | 2.84 mV | tt | met |
-| sndr_model, trimmed, near-Nyquist tone | at least 58 dB | 58.92 dB | ss_cold sample 2 (ff_hot 59.26 to 59.51) | met on the model |
-| sndr_model_stretch | at least 60 dB | 58.92 dB | ss_cold sample 2 | missed on the model, stretch |
-| model_agreement, model against transistor codes | at most 1 LSB | 1 LSB | every corner | met |
+| feedthrough_trimmed, best trim code | at most -72 dB | -89.3 dB | ss_cold (tt -94.3, ff_hot -91.9), code 8 | met on the extracted core |
+| feedthrough_trimmed_typical (stretch) | at most -80 dB | -94.3 dB | tt | met on the extracted core |
+| conversion_typical, eight DC inputs after endpoint fit | at most 2 LSB | 0.43 LSB | tt | met |
+| dc_linearity, the same at every corner | at most 2 LSB | 0.43 LSB | every corner | met |
+| supply_current, analog and reference | at most 70 uA | 9.48 uA | tt | met |
+| comparator_delay at 1 mV | at most 6 ns | 3.16 ns | ss_cold | met |
+| comparator_offset, sigma of 30 seeds | at most 6 mV | 3.30 mV | tt | met |
+| sndr_model, trimmed, near-Nyquist tone | at least 58 dB | 59.33 dB | ff_hot sample 2 (ss_cold 60.73 to 60.75) | met on the model |
+| sndr_model_stretch | at least 60 dB | 59.33 dB | ff_hot, all three samples (ss_cold meets it) | missed on the model, stretch |
+| model_agreement, model against transistor codes | at most 1 LSB | 1 LSB | tt and ss_cold (ff_hot 0) | met |
 | logic_bench, logic_reset | 0 | 0, 0 | Icarus | met |
 | logic_route, logic_setup_slack, logic_hold_slack | 0, at least 0 ns | 0, 1.909 ns, 0.175 ns | slow for setup, fast for hold, 5% derate | met |
 
@@ -41,21 +41,25 @@ The project's own rows, held at every corner unless a corner is named:
 | reach_positive, code at +1.40 V | at most 1022 | 1015 | ff_hot | met |
 | trim_code_range, best trim code | 3 to 12 | 8 | every corner | met |
 | feedthrough_single_minimum | at most 1 | 1 | every corner | met |
-| held_feedthrough, held difference per volt of input step in held frames, best code | at most -72 dB | -90.9 dB | ff_hot (code 0: -56.8 dB) | met |
+| held_cubic, third-order coefficient of the held difference, staircase with 100 ohm sources | at most 0.2 mV/V3 | 0.062 mV/V3 | ff_hot (tt 0.026, ss_cold 0.008) | met |
+| bootstrap_vin_charge, charge through a bootstrap's vin pin from its pull-down to the gate at vin + 0.4 V | at most 1 fC | 0.43 fC | tt (ss_cold 0.41, ff_hot 0.40) | met |
+| plate_kick, plates' differential change in the first ns of evaluation at a full-scale code | at most 0.5 mV | 0.082 mV | ss_cold (tt 0.034, ff_hot 0.063) | met |
+| decision_against, largest plate difference a decision went against, co-simulated DC sequence | at most 0.5 mV | 0.133 mV | ff_hot, 2 of 100 decisions (tt and ss_cold none) | met |
+| held_feedthrough, held difference per volt of input step in held frames, best code | at most -72 dB | -91.9 dB | ff_hot (code 0: -57.0 dB) | met |
 | held_codes, held frames against the sampled one | at most 1 LSB | 0 | every corner | met |
-| release_conversion, frame after hold_test falls, against the ideal code | 2 to 14 LSB | 5.4 to 10.4 LSB | ff_hot, ss_cold | met |
-| power_down_current, vdda plus vref with rst_n low | at most 1000 nA | 848 nA | ff_hot (tt 6.3, ss_cold 1.9) | met |
-| comparator_offset_corners, sigma of the same 30 seeds | at most 6 mV | 2.84 mV | ff_hot (ss_cold 2.82) | met |
-| reenable_margin, boosted gate off to range drivers on | at least 0.1 ns | 0.204 ns | ff_hot | met |
-| bootstrap_boost, smallest boost at the end of tracking | at least 1.2 V | 1.40 V | ss_cold | met |
-| range_tracking, range-line error at sampling | at most 1 mV | 0.006 mV | ss_cold | met |
-| comparator_noise_estimate, from .noise | at most 0.6 mV rms | 0.475 mV | ff_hot | met, an estimate |
-| bootstrap_stress, largest terminal difference | at most 1.98 V | 2.102 V | ff_hot (tt 1.940, ss_cold 1.797) | out of reach, pending |
-| bootstrap_stress_cold, the same at ff_hot taken to -40 C | at most 1.98 V | 2.125 V | ff_hot at -40 C | out of reach, pending |
+| release_conversion, frame after hold_test falls, against the ideal code | 2 to 14 LSB | 5.4 to 11.4 LSB | ff_hot, ss_cold | met |
+| power_down_current, vdda plus vref with rst_n low | at most 250 nA | 23.4 nA | ff_hot (tt 2.9, ss_cold 2.4) | met |
+| comparator_offset_corners, sigma of the same 30 seeds | at most 6 mV | 3.28 mV | ss_cold (ff_hot 3.25) | met |
+| reenable_margin, boosted gate off to range drivers on | at least 0.1 ns | 0.213 ns | ff_hot | met |
+| bootstrap_boost, smallest boost at the end of tracking | at least 1.2 V | 1.38 V | ss_cold | met |
+| range_tracking, range-line error at sampling | at most 1 mV | 0.021 mV | ss_cold | met |
+| comparator_noise_estimate, from .noise | at most 0.6 mV rms | 0.520 mV | ff_hot | met, an estimate |
+| bootstrap_stress, largest terminal difference | at most 1.98 V | 2.101 V | ff_hot (tt 1.975, ss_cold 1.910) | out of reach, pending |
+| bootstrap_stress_cold, the same at ff_hot taken to -40 C | at most 1.98 V | 2.095 V | ff_hot at -40 C | out of reach, pending |
 | core_feedthrough, sampler_core alone in hold (signoff/sampler_core.toml) | at most -72 dB | -76.5 dB | ss_cold (tt -94.1, ff_hot -93.1) | met on the extracted core |
 | core_single_minimum, the same against trim code | at most 1 | 1 | every corner | met on the extracted core |
 
-bootstrap_stress cannot be met at a 1.98 V corner as defined, because its limit equals vdda and every rail-to-rail edge overshoots its rail. It carries the records of its four attempts (doc/attempts/) and stays printed as unmet. The comparator noise is an estimate from .noise of the integration phase, because ngspice devices are silent in transient, and the model's noise term is that estimate. The four planted faults are caught: a longer comparator tail fails comparator_delay (20.2 ns), bit 0's feed line run along the top plate fails core_single_minimum (7 minima), the single ls unit left on vss fails sndr_model (53.1 dB) and the single unit raised on the wrong side fails logic_bench (12 failures). The datasheet (doc/datasheet.md) has the figures of every corner, code and sample, the model's values, its long records and the logic's timing. doc/design_review.rst keeps the reviews, and doc/design_notes.md every design failure met so far.
+The figures assume 100 ohm sources on vinp and vinn. At the sampling instant each bootstrap draws 0.40 to 0.43 fC through its own vin pin once its pull-down starts, and 1.5 to 1.6 fC counted from sample's falling edge, which includes the cut of its input nfet. The model's SNDR stretch is met at ss_cold and missed by 0.2 to 0.7 dB at ff_hot, where the comparator's noise estimate (0.52 mV rms) is the largest term after quantisation. bootstrap_stress cannot be met at a 1.98 V corner as defined, because its limit equals vdda and every rail-to-rail edge overshoots its rail. It carries the records of its four attempts (doc/attempts/) and stays printed as unmet. The comparator noise is an estimate from .noise of the integration phase, because ngspice devices are silent in transient, and the model's noise term is that estimate. The four planted faults are caught: a longer comparator tail fails comparator_delay (16.8 ns in a `signoff sim` run at ss_cold), bit 0's feed line run along the top plate fails core_single_minimum, the single ls unit left on vss fails sndr_model and the single unit raised on the wrong side fails logic_bench. The datasheet (doc/datasheet.md) has the figures of every corner, code and sample, the model's values, its long records and the logic's timing. doc/design_review.rst keeps the reviews, and doc/design_notes.md every design failure met so far.
 
 ## Using it
 
@@ -91,22 +95,22 @@ The project needs the `signoff` command, which is the project's sign-off: it run
 
 ## CPU time
 
-From the CI run of commit 8eb2a3a: `.ci/run` on a clean clone with an empty HOME, alone on the 8 cores of this machine. It passed in 30 minutes 57 seconds and 150 CPU minutes (user plus system time of every process it started), against the plan's ceiling of 200 CPU minutes. The final CI run, of commit f65af90, whose only change to the code is the sign of the model's hold leakage, passed with the same figures in 31 minutes 58 seconds and 144 CPU minutes. Both miss the 30-minute aim by one to two minutes. The OpenROAD flow took 3.2 minutes while the layout and the unit tests ran beside it, the converter's sign-off checks 21.4 minutes with six jobs, and its planted faults 6.3 minutes after them. The drawn core's configuration ran beside the flow. Each run of a bench below is its elapsed time in that run, with one ngspice thread a process and up to 9 processes on 8 cores, so it is an upper bound on the run's CPU time.
+From the CI run of commit 97a112b: `.ci/run` on a clean clone with an empty HOME, alone on the 8 cores of this machine. It passed in 19 minutes 32 seconds and 123 CPU minutes (user plus system time of every process it started), against the 30-minute aim and the plan's ceiling of 200 CPU minutes. The OpenROAD flow took 1.2 minutes while the layout, the unit tests and the drawn core's configuration (15 s) ran beside it, the converter's sign-off checks 14.9 minutes with six jobs, and its planted faults 3.3 minutes after them. Each run of a bench below is its elapsed time in that run, with one ngspice thread a process and up to 9 processes on 8 cores, so it is an upper bound on the run's CPU time.
 
 | Bench | What it simulates | Time a run |
 |---|---|---|
-| dc_sweep | whole converter, logic on transistors (1701 devices of the routed netlist), two ngspice processes of five frames each | 831 s tt, 965 s ss_cold, 846 s ff_hot |
-| test_pin | analog blocks on transistors, logic in Icarus through d_cosim, 8 frames and 323 ns of power-down | 207 to 210 s |
-| model_match | the same co-simulated converter through dc_sweep's sequence and the range points, the model's block runs and the model | 371 to 386 s |
-| model_sndr | the model's block runs, the production trim and a 2048-point tone on the model, three samples at each of two corners | 161 to 171 s |
-| feedthrough | extracted sampler_core, bootstraps, arrays, drivers, comparator input, all 16 trim codes | 159 to 167 s |
-| bootstrap | both bootstraps, a full-scale tone and two DC inputs | 86 to 103 s (four runs, one at ff_hot taken to -40 C) |
-| range_tracking | sampling network at eight phases of a 0.99 MHz tone | 91 to 101 s |
-| comparator_delay | comparator with flop loads, ss_cold only | 69 s |
-| comparator_offset | bisection of a static input, one seed a run, 30 runs at each of three corners | 4 to 9 s |
-| comparator_noise | .noise of the integration phase | 6 to 7 s |
-| logic_sim, logic_flow | Icarus around the model; the flow's reports | 2 s, 1 s |
-| core_coupling | extracted sampler_core alone, .ac at every code (signoff/sampler_core.toml) | 12 s for all three corners |
-| planted faults | comparator_delay at ss_cold, model_sndr at six runs on the faulted array, logic_sim on the faulted RTL; core_coupling on the faulted layout | 54 s, 116 to 129 s a run (378 s in all), 2 s; 16 s |
+| dc_sweep | whole converter, logic on transistors (1701 devices of the routed netlist), three ngspice processes of four, four and three frames | 799 s tt, 838 s ss_cold, 832 s ff_hot |
+| test_pin | analog blocks on transistors, logic in Icarus through d_cosim, 8 frames and 323 ns of power-down | 94 to 100 s |
+| model_match | the same co-simulated converter through dc_sweep's sequence and the range points, the model's block runs and the model | 232 to 272 s |
+| model_sndr | the model's block runs, the production trim and a 2048-point tone on the model, three samples at each of two corners | 87 to 130 s |
+| feedthrough | extracted sampler_core, bootstraps, arrays, drivers, comparator input, all 16 trim codes | 98 to 111 s |
+| bootstrap | both bootstraps, a full-scale tone and two DC inputs | 36 to 58 s (four runs, one at ff_hot taken to -40 C) |
+| range_tracking | sampling network at eight phases of a 0.99 MHz tone | 31 to 51 s |
+| plate_kick | arrays, drivers, comparator and the sampling network in hold, two evaluations | 16 to 26 s |
+| comparator_delay | comparator with flop loads, ss_cold only | 41 s |
+| comparator_offset | bisection of a static input, one seed a run, 30 runs at each of three corners | 1 to 7 s |
+| comparator_noise | .noise of the integration phase | 2 to 3 s |
+| logic_sim, logic_flow | Icarus around the model; the flow's reports | 1 s, 1 s |
+| planted faults | comparator_delay at ss_cold, model_sndr at six runs on the faulted array, logic_sim on the faulted RTL; core_coupling on the faulted layout | 31 s, 54 to 77 s a run (199 s in all), 1 s; in the drawn core's 15 s |
 
-The run is set by the two halves of dc_sweep, about 11 minutes each when alone, and by the model fault, whose six runs come after the checks, two at a time. The CI run of commit a5eb8db, with eight sign-off jobs and 11 processes on 8 cores, took 33 minutes 6 seconds and 152 CPU minutes. `make reltol-check` reran dc_sweep at ss_cold with reltol = 1e-5 before the core was drawn, and `make -j2 tight-codes` reran it at tt and ff_hot (datasheet); every code was the same as at 1e-4.
+The run is set by the three parts of dc_sweep at each corner, and then by the model fault, whose six runs come after the checks. The whole-converter decks step at trtol 7 since the comparator's tail became slower, which costs about a quarter more time a run than trtol 20, and dc_sweep runs as three processes instead of two, so its longest run is four frames. The previous CI runs, of commits 8eb2a3a and f65af90 with two parts at trtol 20, took 30 minutes 57 seconds and 31 minutes 58 seconds for 150 and 144 CPU minutes. `make reltol-check` reran dc_sweep at ss_cold with reltol = 1e-5 before the core was drawn, and `make -j2 tight-codes` reran it at tt and ff_hot before this step's changes (datasheet); every code was the same as at 1e-4.

@@ -42,31 +42,46 @@ The trim pins select replica fingers (1, 2, 4 and 8 per side for trim0 to trim3)
 
 ## Characteristics
 
-From the CI run of commit a5eb8db (`.ci/run` on a clean clone, `signoff run signoff/sar_adc.toml`), repeated figure for figure by the CI runs of commits 8eb2a3a and f65af90 (the final one), with sampler_core as its C-only extraction, the logic as its routed netlist and every other block as its schematic. The DC points are converted by the whole converter on transistors, logic included, in two halves of four points, each after its own warm-up frame. The range points at -1.40 V and +1.40 V and the test pin run with every analog block on transistors and the logic co-simulated in Icarus.
+From the CI run of commit 97a112b (`.ci/run` on a clean clone, `signoff run signoff/sar_adc.toml`), with sampler_core as its C-only extraction, the logic as its routed netlist and every other block as its schematic. The DC points are converted by the whole converter on transistors, logic included, in three parts of three, three and two points, each after its own warm-up frame. The range points at -1.40 V and +1.40 V and the test pin run with every analog block on transistors and the logic co-simulated in Icarus. Every input is driven through 100 ohm.
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
 | Supply vdda, vddd | 1.8 | 1.62 | 1.98 | V |
 | Temperature | 27 | -40 | 85 | C |
-| Error after endpoint fit, eight DC points from -1.33 V to +1.33 V | 0.57 | 0.86 | 0.43 | LSB |
-| Codes at -1.33, -0.95, -0.57, -0.19 V | 38, 173, 308, 444 | 41, 175, 309, 444 | 33, 170, 306, 443 | |
-| Codes at +0.19, +0.57, +0.95, +1.33 V | 579, 715, 850, 985 | 579, 714, 848, 982 | 580, 717, 853, 990 | |
-| Codes at -1.40 V and +1.40 V | 13, 1010 | 16, 1007 | 8, 1015 | |
-| Analog and reference current at 2 MS/s (vdda plus vref) | 6.83 | 7.27 | 7.68 | uA |
-| of which vref | 3.49 | 4.43 | 2.71 | uA |
-| Logic current at 2 MS/s (vddd) | 22.0 | 18.7 | 27.6 | uA |
-| Power-down current, rst_n low, clock stopped (vdda plus vref) | 6.3 | 1.9 | 848 | nA |
-| Comparator decision at 1 mV overdrive | | 1.06 | | ns |
-| Comparator offset sigma, 30 fixed seeds | 2.84 | 2.82 | 2.84 | mV |
-| Comparator input noise, estimate from .noise | 0.40 | 0.32 | 0.47 | mV rms |
-| Range-line error at sampling, 0.99 MHz full-scale tone | 0.005 | 0.006 | 0.004 | mV |
-| Range drivers' re-enable after the boosted gate falls below 0.4 V | 0.30 | 0.52 | 0.20 | ns |
-| Smallest boost of the sampling switch gate | 1.52 | 1.40 | 1.61 | V |
-| Largest terminal difference of a bootstrap device | 1.94 | 1.80 | 2.10 | V |
+| Error after endpoint fit, eight DC points from -1.33 V to +1.33 V | 0.43 | 0.43 | 0.43 | LSB |
+| Codes at -1.33, -0.95, -0.57, -0.19 V | 38, 173, 309, 444 | 42, 176, 310, 444 | 33, 170, 306, 443 | |
+| Codes at +0.19, +0.57, +0.95, +1.33 V | 579, 714, 850, 985 | 579, 713, 847, 981 | 580, 717, 853, 990 | |
+| Codes at -1.40 V and +1.40 V | 13, 1010 | 17, 1006 | 8, 1015 | |
+| Analog and reference current at 2 MS/s (vdda plus vref) | 9.48 | 9.48 | 10.18 | uA |
+| of which vref | 3.88 | 4.82 | 3.12 | uA |
+| Logic current at 2 MS/s (vddd) | 22.7 | 19.2 | 27.6 | uA |
+| Power-down current, rst_n low, clock stopped (vdda plus vref) | 2.9 | 2.4 | 23.4 | nA |
+| Comparator decision at 1 mV overdrive | | 3.16 | | ns |
+| Comparator offset sigma, 30 fixed seeds | 3.30 | 3.28 | 3.25 | mV |
+| Comparator input noise, estimate from .noise | 0.45 | 0.35 | 0.52 | mV rms |
+| Plates' differential change in the first ns of evaluation, full-scale code | 0.034 | 0.082 | 0.063 | mV |
+| Plates' common-mode kick at the start of evaluation | -4.3 | -2.7 | -6.7 | mV |
+| Largest plate difference that a decision went against, DC sequence (decisions against, of 100) | 0 (0) | 0 (0) | 0.133 (2) | mV |
+| Range-line error at sampling, 0.99 MHz full-scale tone | 0.018 | 0.021 | 0.017 | mV |
+| Range drivers' re-enable after the boosted gate falls below 0.4 V | 0.32 | 0.58 | 0.21 | ns |
+| Smallest boost of the sampling switch gate | 1.51 | 1.38 | 1.60 | V |
+| Largest terminal difference of a bootstrap device | 1.975 | 1.910 | 2.101 | V |
 
-The currents are the mean of the two halves, each over its three whole frames after its first point, with the testbench's clock buffer on a supply of its own. The logic current is that of the routed netlist, whose clkbuf_4 clock tree draws most of it. The power-down current at tt and ss_cold is still falling at the end of the 323 ns of power-down, so those two figures are upper bounds, while ff_hot has settled. At ff_hot it is the subthreshold leakage of the bootstraps (about 490 nA) and the comparator (about 290 nA).
+The currents are the means over every part's whole frames after its first point, with the testbench's clock buffer on a supply of its own. The logic current is that of the routed netlist, whose clkbuf_4 clock tree draws most of it. The analog current rose from 6.83 uA at tt in the design before the fixes of the sampling instant and the comparator's kick, mostly from the comparator's tail capacitor, which is charged to vdda in every reset. The power-down current at tt and ss_cold is still falling at the end of the 323 ns of power-down, so those two figures are upper bounds. At ff_hot it is subthreshold leakage, about 12 nA in the two bootstraps and 5 nA in the comparator. With the logic co-simulated, ff_hot gives 307 and 716 at -0.57 V and +0.57 V, one LSB from these, and every other code the same.
 
-The largest bootstrap terminal difference misses the project's 1.98 V goal at ff_hot, where vdda itself is 1.98 V and the edges of the bootstrap's inverters overshoot their rails, the largest being a 15 ps undershoot of pulldown as tracking ends. The row is shown out of reach by four recorded attempts and stands in signoff/pending. At ff_hot taken to -40 C the same figure is 2.13 V.
+The largest bootstrap terminal difference misses the project's 1.98 V goal at ff_hot, where vdda itself is 1.98 V and the edges of the bootstrap's inverters overshoot their rails, the largest being sample's undershoot below ground as the input cut's kick capacitor couples the falling floating domain back into it. The row is shown out of reach by four recorded attempts and stands in signoff/pending. At ff_hot taken to -40 C the same figure is 2.095 V.
+
+## Sampling instant
+
+The figures assume a source impedance of 100 ohm on vinp and vinn. While a main switch conducts, its input supplies only the switch's own capacitances. Each bootstrap turns its input nfet off first, by a latch in its floating domain, and only then pulls the floating domain and the gate down together, so the charge that the input draws through the bootstrap's vin pin is small and does not depend on the level.
+
+| Parameter | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| Charge through a bootstrap's vin pin, from its pull-down edge to the gate at vin + 0.4 V | 0.43 | 0.41 | 0.40 | fC |
+| The same from sample's falling edge, the input nfet's cut included | 1.59 | 1.59 | 1.48 | fC |
+| Third-order coefficient of the held difference, model staircase with 100 ohm sources | +0.026 | +0.008 | -0.062 | mV/V3 |
+
+The charge figures are the largest over a full-scale 1 MHz tone and DC inputs of 0.2 V and 1.6 V (bootstrap bench). The main switch's gate coupling still moves the input by 10 to 33 mV as the switch opens (a staircase run at ff_hot), which the source then recovers within the 375 ns of hold. The sampling instant comes 56 to 60 ps later at 0.2 V than at 1.6 V (scratch runs of the bootstrap bench at each corner), which the differential input turns into a fixed delay to first order.
 
 ![DC error after endpoint fit](plots/dc_error.png)
 
@@ -78,22 +93,22 @@ Hold-mode feedthrough at the held top plates, loaded by the arrays, with a 1 MHz
 
 | Code | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0, before trim | -59.5 | -61.7 | -57.1 |
+| 0, before trim | -59.5 | -61.7 | -57.0 |
 | 1 | -60.6 | -62.9 | -58.2 |
-| 2 | -62.0 | -64.3 | -59.6 |
-| 3 | -63.6 | -65.8 | -61.2 |
-| 4 | -65.4 | -67.6 | -63.0 |
-| 5 | -67.9 | -70.1 | -65.5 |
-| 6 | -71.4 | -73.6 | -69.0 |
-| 7 | -77.4 | -79.4 | -75.0 |
-| 8, after trim | -95.9 | -89.5 | -93.8 |
-| 9 | -78.7 | -80.7 | -76.2 |
-| 10 | -72.0 | -74.2 | -69.5 |
-| 11 | -68.3 | -70.6 | -65.9 |
-| 12 | -65.9 | -68.2 | -63.4 |
-| 13 | -63.9 | -66.1 | -61.4 |
+| 2 | -62.0 | -64.2 | -59.6 |
+| 3 | -63.6 | -65.8 | -61.1 |
+| 4 | -65.4 | -67.6 | -62.9 |
+| 5 | -67.8 | -70.0 | -65.4 |
+| 6 | -71.3 | -73.5 | -68.9 |
+| 7 | -77.2 | -79.2 | -74.7 |
+| 8, after trim | -94.3 | -89.3 | -91.9 |
+| 9 | -78.9 | -80.9 | -76.5 |
+| 10 | -72.1 | -74.3 | -69.7 |
+| 11 | -68.4 | -70.6 | -66.0 |
+| 12 | -65.9 | -68.2 | -63.5 |
+| 13 | -63.9 | -66.2 | -61.5 |
 | 14 | -62.2 | -64.5 | -59.8 |
-| 15 | -60.8 | -63.1 | -58.4 |
+| 15 | -60.9 | -63.1 | -58.4 |
 
 All figures are in dB. The same trim, seen in the whole converter with hold_test, is in the next section, and its drift over temperature in the model section.
 
@@ -105,70 +120,72 @@ The test_pin bench runs the converter with every analog block on transistors and
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| Codes: sampled, held at code 8 (three frames), held at code 0 (two frames) | 515; 515 515 515; 515 516 | 515; 515 515 515; 515 516 | 515; 515 515 515; 515 516 | |
-| Change of held difference per volt of input step, code 8 | -94.2 | -96.6 | -90.9 | dB |
-| The same at code 0 | -59.3 | -61.4 | -56.8 | dB |
-| Code of the released frame at -0.95 V (ideal 164.6) | 173 | 175 | 170 | |
+| Codes: sampled, held at code 8 (three frames), held at code 0 (two frames) | 515; 515 515 515; 515 516 | 515; 515 515 515; 515 515 | 515; 515 515 515; 514 516 | |
+| Change of held difference per volt of input step, code 8 | -94.3 | -96.5 | -91.9 | dB |
+| The same at code 0 | -59.4 | -61.7 | -57.0 | dB |
+| Code of the released frame at -0.95 V (ideal 164.6) | 173 | 176 | 170 | |
 
-The held codes stay within 1 LSB at code 0 too, since a full-scale step there moves the held difference by about half an LSB, so the dB figure and not the codes tells a trimmed core from an untrimmed one. The released frame lands 5 to 10 LSB above the ideal code, as the reach of the array above 1.4 V sets. The held difference drifts by about 0.07 mV a frame at every corner, so the code 8 figure takes the +1.40 V frame against the mean of the two -1.40 V frames around it. With the logic's transistors at tt (CI run of commit 1f7d599) the same bench gave the same codes, -95.1 dB at code 8 and 6.27 nA in power-down.
+The held codes stay within 1 LSB at code 0 too, since a full-scale step there moves the held difference by about half an LSB, so the dB figure and not the codes tells a trimmed core from an untrimmed one. The released frame lands 5 to 11 LSB above the ideal code, as the reach of the array above 1.4 V sets. The held difference used to drift by about 0.07 mV a frame at every corner, which was the solver's device bypass (design notes); the bench now runs without it, and the code 8 figure still takes the +1.40 V frame against the mean of the two -1.40 V frames around it.
 
 ## Real-number model and production trim
 
 The model (model/sar_analog.sv) stands in for the sampling network, both arrays and the comparator around the logic's own RTL, and Icarus runs it in a few milliseconds a conversion. Each top plate holds its sampled input, shifted by the range halves' return to their start levels and by the pedestal, and then moves by each half's measured capacitance over the total top-plate capacitance as the logic steps the arrays. The moving input adds the signed feedthrough of the chosen trim code, each plate droops by its own hold leakage, and the comparator decides on the difference with the offset of the sample and a seeded Gaussian noise whose sigma is the .noise estimate. Every value comes from block runs at the same corner and mismatch sample (model/blocks.py): one staircase transient of the sampling network, arrays and comparator with a SAR-like step sequence at six levels, two sampling instants of a 0.99 MHz full-scale tone for the range lines, .ac in hold for the capacitance and for the feedthrough of each code on the extracted core, .op with the plates pinned for the leakage, the offset bench's bisection and the noise bench's .noise.
 
-Values of the nominal corners, from the model_match runs of the CI run of commit a5eb8db:
+Values of the nominal corners, from the model_match runs of the CI run of commit 97a112b:
 
 | Value | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| Total top-plate capacitance, each side | 1403 | 1820 | 1063 | fF |
-| 128-unit halves of the P side, high and low | 339.1, 337.6 | 443.1, 441.4 | 254.1, 252.5 | fF |
-| Pedestal, linear and cubic terms (held difference against sampled difference) | -0.97e-3, -1.24e-3 | +1.60e-3, -1.51e-3 | -3.51e-3, -1.09e-3 | V/V, V/V3 |
-| Range lines against the top plate at a full-scale tone, as a delay (P, N) | -0.22, -0.29 | -0.42, -0.44 | -0.16, -0.22 | ns |
+| Total top-plate capacitance, each side | 1403 | 1820 | 1062 | fF |
+| 128-unit halves of the P side, high and low | 339.0, 338.1 | 442.9, 442.0 | 254.1, 253.1 | fF |
+| Pedestal, linear and cubic terms (held difference against sampled difference) | -1.25e-3, +2.6e-5 | -0.92e-3, +8.0e-6 | -1.68e-3, -6.2e-5 | V/V, V/V3 |
+| Range lines against the top plate at a full-scale tone, as a delay (P, N) | -0.18, -0.22 | -0.34, -0.35 | -0.13, -0.17 | ns |
 | Feedthrough of code 8 by .ac in hold (signed ratio) | 1.9e-5 | 3.9e-5 | 2.5e-5 | |
-| Hold leakage out of each plate at 0.9 V | 42.5 | 42.5 | 97 to 98 | pA |
+| Hold leakage out of each plate at 0.9 V | 42.5 | 42.5 | 98 | pA |
 
-The pedestal's cubic term compresses the held difference by about 4.7 mV at full scale and is the model's largest error after quantisation (design notes). The leakage at tt and ss_cold is the solver's gmin on the plates' junctions, as in the transient runs.
+The pedestal's cubic term was -1.24e-3 at tt before the bootstrap cut its input nfet first, which compressed the held difference by about 4.7 mV at full scale. The leakage at tt and ss_cold is the solver's gmin on the plates' junctions, as in the transient runs. The 128-unit halves still step 0.3% to 0.4% further when lowered than when raised, from the comparator input pair's depletion capacitance.
 
-The production trim (model/trim.py, `make trim`) first moves the sampled level until the held code is at least 512 half of the time, so that the held level sits on a code transition where the comparator's noise dithers it. For each trim code it then takes 32 fresh samples at that level, holds each through four frames with the input at +1.40 V, -1.40 V, -1.40 V and +1.40 V (the order alternating from one sample to the next, so that the droop cancels), and compares the average code at +1.40 V with that at -1.40 V over the 128 conversions. The code whose average moves least is kept. At ff_hot, sample 1, the average moved by +0.45 LSB at code 7, +0.02 LSB at code 8 and -0.47 LSB at code 9, and by a whole LSB, the most a held level on a transition can show, below code 3 and from code 12 up.
+The production trim (model/trim.py, `make trim`) first moves the sampled level until the held code is at least 512 half of the time, so that the held level sits on a code transition where the comparator's noise dithers it. For each trim code it then takes 32 fresh samples at that level, holds each through four frames with the input at +1.40 V, -1.40 V, -1.40 V and +1.40 V (the order alternating from one sample to the next, so that the droop cancels), and compares the average code at +1.40 V with that at -1.40 V over the 128 conversions. The code whose average moves least is kept. At ff_hot, sample 1, the average moved by +0.42 LSB at code 7, +0.02 LSB at code 8 and -0.34 LSB at code 9, and by a whole LSB, the most a held level on a transition can show, below code 3 and from code 13 up.
 
 SNDR of the model with a 2.8 Vpp tone at 0.99707 MHz (1021 cycles in 2048 conversions at 2 MS/s, coherent, rectangular window, two settling frames left out), after the production trim, from the model_sndr runs of the same CI run. The comparator noise in the model is the .noise estimate.
 
 | Corner, sample | Trim code | Feedthrough of that code | Offset | SNDR | ENOB |
 |---|---|---|---|---|---|
-| ss_cold, 1 | 8 | -90.1 dB | +0.22 mV | 59.26 dB | 9.55 |
-| ss_cold, 2 | 9 | -85.2 dB | -4.13 mV | 58.92 dB | 9.50 |
-| ss_cold, 3 | 9 | -90.1 dB | +6.23 mV | 58.99 dB | 9.51 |
-| ff_hot, 1 | 8 | -91.9 dB | +0.02 mV | 59.51 dB | 9.59 |
-| ff_hot, 2 | 8 | -91.9 dB | -4.42 mV | 59.26 dB | 9.55 |
-| ff_hot, 3 | 8 | -91.9 dB | +6.91 mV | 59.39 dB | 9.57 |
+| ss_cold, 1 | 8 | -86.5 dB | -3.69 mV | 60.75 dB | 9.80 |
+| ss_cold, 2 | 8 | -89.3 dB | -1.49 mV | 60.73 dB | 9.80 |
+| ss_cold, 3 | 8 | -89.5 dB | +7.10 mV | 60.73 dB | 9.80 |
+| ff_hot, 1 | 8 | -91.9 dB | -3.83 mV | 59.84 dB | 9.65 |
+| ff_hot, 2 | 8 | -91.9 dB | -1.54 mV | 59.33 dB | 9.56 |
+| ff_hot, 3 | 8 | -91.9 dB | +7.10 mV | 59.79 dB | 9.64 |
 
-Every sample meets the specification's 58 dB and none reaches the 60 dB stretch. With the single ls unit's bottom plate planted on vss the same runs gave 53.1 to 53.8 dB.
+Every sample meets the specification's 58 dB. The 60 dB stretch is met at ss_cold and missed at ff_hot, where the comparator's noise estimate is 0.53 to 0.54 mV rms against 0.34 to 0.36 mV at ss_cold. Before the fixes of this step the same runs gave 58.92 to 59.51 dB. With the single ls unit's bottom plate planted on vss the same runs gave 53.6 to 53.9 dB.
 
 The model against the transistors, for dc_sweep's DC sequence and the two range points with the model's noise off (model_match, same CI run). The transistor codes come from a run with every analog block on transistors and the logic co-simulated, which gave exactly dc_sweep's codes at every corner.
 
 | Input (V) | -1.33 | -0.95 | -0.57 | -0.19 | +0.19 | +0.57 | +0.95 | +1.33 | -1.40 | +1.40 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, transistors | 38 | 173 | 308 | 444 | 579 | 715 | 850 | 985 | 13 | 1010 |
-| tt, model | 39 | 174 | 309 | 444 | 579 | 714 | 849 | 984 | 14 | 1009 |
-| ss_cold, transistors | 41 | 175 | 309 | 444 | 579 | 714 | 848 | 982 | 16 | 1007 |
-| ss_cold, model | 42 | 176 | 310 | 444 | 579 | 713 | 847 | 981 | 17 | 1006 |
-| ff_hot, transistors | 33 | 170 | 306 | 443 | 580 | 717 | 853 | 990 | 8 | 1015 |
-| ff_hot, model | 34 | 170 | 307 | 443 | 580 | 716 | 853 | 989 | 9 | 1014 |
+| tt, transistors | 38 | 173 | 309 | 444 | 579 | 714 | 850 | 985 | 13 | 1010 |
+| tt, model | 38 | 174 | 309 | 444 | 579 | 714 | 850 | 985 | 13 | 1010 |
+| ss_cold, transistors | 42 | 176 | 310 | 444 | 579 | 713 | 847 | 981 | 17 | 1006 |
+| ss_cold, model | 42 | 176 | 310 | 445 | 578 | 713 | 847 | 981 | 17 | 1006 |
+| ff_hot, transistors | 33 | 170 | 307 | 443 | 580 | 716 | 853 | 990 | 8 | 1015 |
+| ff_hot, model | 33 | 170 | 307 | 443 | 580 | 716 | 853 | 990 | 8 | 1015 |
 
-The largest difference is 1 LSB at every corner, the limit of the specification's row, and the differences sit at the ends of the range with the model's gain about 0.2% low. In a co-simulated run with the top plates saved, the comparator's last decisions went against differences of up to 2.2 mV, which its own bench does not show (design notes), and the model carries no such term.
+The largest difference is 1 LSB at tt and ss_cold and 0 at ff_hot, against the row's 1 LSB. The same run wrote the top plates and the comparator's outputs, and of the 100 decisions of each sequence none went against the plate difference read 0.2 ns before comp_clk rose at tt and ss_cold, and two at ff_hot, by at most 0.133 mV. Before the kick was fixed, 8 decisions at tt went against up to 2.16 mV.
 
-The transistor codes were checked for convergence with `make -j2 tight-codes`, dc_sweep_tight with reltol 1e-5 at tt and ff_hot (runs of 2026-12-21 on the synthesised netlist, before the routed one replaced it). It gave exactly the same eight codes as dc_sweep at both corners: 38, 173, 308, 444, 579, 715, 850, 985 at tt and 33, 170, 306, 443, 580, 717, 853, 990 at ff_hot. At ss_cold the same check had given the same codes before the core was drawn.
+The transistor codes were checked for convergence with `make -j2 tight-codes`, dc_sweep_tight with reltol 1e-5 at tt and ff_hot (runs of 2026-12-21 on the synthesised netlist, before the routed one replaced it and before this step's changes to the bootstrap, comparator and drivers). It gave exactly the same eight codes as dc_sweep at both corners then. That check has not been rerun on the present circuits. The whole-converter decks now step at trtol 7, because at trtol 20 the steps skipped over the comparator's slower tail edge and the co-simulated sequence at ff_hot decided against up to 1.46 mV.
 
 ## Long records on the model
 
-From `make records` (sweeps/model_records.toml, outside CI) on commit a5eb8db, with the model's values from block runs at each corner on nominal devices and the production trim applied.
+From `make records` (sweeps/model_records.toml, outside CI) on commit 97a112b, with the model's values from block runs at each corner on nominal devices and the production trim applied. It ends SIGNOFF PASS.
 
 | Record | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
 | Largest DNL over every code, endpoint fit, noise off | 0.15 | 0.14 | 0.16 | LSB |
-| Largest INL over every code, endpoint fit, noise off | 0.62 | 0.72 | 0.47 | LSB |
-| SNDR of a 16384-point record, 0.99988 MHz full-scale tone | 59.41 | 58.79 | 59.49 | dB |
-| ENOB of the same | 9.58 | 9.47 | 9.59 | |
+| Largest INL over every code, endpoint fit, noise off | 0.18 | 0.22 | 0.25 | LSB |
+| SNDR of a 16384-point record, 0.99988 MHz full-scale tone | 60.25 | 60.68 | 59.92 | dB |
+| ENOB of the same | 9.72 | 9.79 | 9.66 | |
+
+The largest INL was 0.62, 0.72 and 0.47 LSB before the bootstrap cut its input nfet first (the same records on commit a5eb8db).
 
 DNL and INL come from a ramp of 8192 conversions over ±1.47 V, eight a code, through the transition levels. The spectrum is coherent with a rectangular window.
 
@@ -176,7 +193,7 @@ Feedthrough over temperature at tt with the code that the production trim chose 
 
 | Temperature | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| Feedthrough at the code trimmed at 27 C (code 8) | -94.25 dB | -94.30 dB | -94.30 dB |
+| Feedthrough at the code trimmed at 27 C (code 8) | -94.24 dB | -94.29 dB | -94.29 dB |
 | Best code at that temperature | 8 | 8 | 8 |
 
 At tt the trim taken at 27 C holds within 0.05 dB over the range. The coupling that the replicas cancel is mostly the extracted wiring and strap capacitance, which has no temperature term in the models.
@@ -187,7 +204,7 @@ At tt the trim taken at 27 C holds within 0.05 dB over the range. The coupling t
 
 ## Power and figure of merit
 
-At tt the converter draws 3.34 uA from vdda, 3.49 uA from vref and 22.0 uA from vddd at 2 MS/s (dc_sweep of the CI run above, transistors), 50.5 uW in all with vref at 1.4 V. With the model's ENOB at tt (9.58, from `make records`), the Walden figure of merit P / (2^ENOB x fs) is 33.1 fJ per conversion step. Without the logic it is 7.1 fJ.
+At tt the converter draws 5.60 uA from vdda, 3.88 uA from vref and 22.7 uA from vddd at 2 MS/s (dc_sweep of the CI run above, transistors), 56.3 uW in all with vref at 1.4 V. With the model's ENOB at tt (9.72, from `make records`), the Walden figure of merit P / (2^ENOB x fs) is 33.5 fJ per conversion step. Without the logic it is 9.2 fJ.
 
 ## Logic
 
@@ -209,7 +226,7 @@ sampler_core is drawn by layout/sampler_core.tcl (`make layout`) from the kit's 
 
 The gates join in a poly bar on the side away from the bus, and the feeds leave on that side too, so only the top-plate straps face the bus. A shield line (vss above the replicas, the main switch's gate below it) sits nearest each row, and the switched feed lines run behind it, so every unit sees the same surroundings. Beyond the rows the own input runs along the bus, and an unswitched line of the opposite input, taken before the selectors, mirrors it on the other side. The selectors and trim inverters sit above the replica row.
 
-From the `signoff run signoff/sampler_core.toml` of the `make signoff` run of 2026-12-20 on commit 1f7d599 (DRC in KLayout and Magic, LVS in Netgen and C-only extraction all pass, as they did again in the CI run of commit a5eb8db), the core_coupling bench gives these couplings from each feed to its top plate, equal on both halves to within 0.01%.
+From the `signoff run signoff/sampler_core.toml` of the `make signoff` run of 2026-12-20 on commit 1f7d599 (DRC in KLayout and Magic, LVS in Netgen and C-only extraction all pass, as they did again in the CI run of commit 97a112b), the core_coupling bench gives these couplings from each feed to its top plate, equal on both halves to within 0.01%.
 
 | Coupling | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
@@ -227,7 +244,7 @@ The layout plot is written by doc/plots/layout_png.py with KLayout's Python modu
 
 ## Crossed corners
 
-The locked corners cross process, supply and temperature in one direction only. `make crossings` (sweeps/crossings.toml, which CI does not run) runs each block's shortest bench at seven crossings that the specification's ranges of 1.62 to 1.98 V and -40 to 85 C allow, holding each figure to the same limits. The figures below are from its run of 2026-12-20 on commit 1f7d599, with sampler_core extracted, the synthesised logic and the other blocks as schematics, before the bootstrap bench resolved the undershoot that now reads 15 to 54 mV higher. Passives are typical unless named.
+The locked corners cross process, supply and temperature in one direction only. `make crossings` (sweeps/crossings.toml, which CI does not run) runs each block's shortest bench at seven crossings that the specification's ranges of 1.62 to 1.98 V and -40 to 85 C allow, holding each figure to the same limits. The figures below are from its run of 2026-12-20 on commit 1f7d599, with sampler_core extracted, the synthesised logic and the other blocks as schematics, before the bootstrap bench resolved the undershoot that now reads 15 to 54 mV higher. The bootstrap's input cut, the comparator's slow tail and the matched array drivers came after that run, and the crossings have not been run on them. Passives are typical unless named.
 
 | Parameter | ss, 1.62 V, 85 C | ff, 1.62 V, 85 C | ff, 1.98 V, -40 C | ss, 1.62 V, -40 C, RC low | ff, 1.98 V, 85 C, RC high | sf, 1.8 V, 27 C | fs, 1.8 V, 27 C | Unit |
 |---|---|---|---|---|---|---|---|---|

@@ -30,6 +30,8 @@ The first sizing gave an offset sigma of 5.5 mV over 4 samples at tt, because th
 
 With clk held high, the DC solution of the StrongARM is its metastable point, with the input pair in triode (Vds of 25 mV), so .noise gave a meaningless figure. The noise bench now runs a frozen copy of the integration phase with the x nodes held at vdd - 0.25 V and the y nodes at vdda through 1 mH inductors (1 H stalled the transient with "timestep too small"). A .save line in the deck also emptied the noise plots, so the saves are made inside the control block and cleared before the noise analysis.
 
+The slow tail of the comparator first spends up to a nanosecond falling on its own capacitor while the x nodes stay up, and the bench took the integration time from the clock edge, which counted that dead time and read 0.33 mV instead of 0.52 mV at ff_hot. The integration now starts when the x nodes have fallen 20 mV below the supply. The comparator as it was before the slow tail reads 0.571 mV at ff_hot by the same rule, against the 0.475 mV printed before.
+
 ## Logic larger than needed (sar_logic)
 
 The first synthesis gave 152 cells, because abc picked lpflow isolation cells and size-0 cells. Both are excluded in the synthesis script. Each N-side half is the complement of a P-side half at every step (n_lo = !p_hi, n_hi = !p_lo), so one flop and an inverter serve both. dout loads on its own gated clock at the edge of cycle 14, which removed ten multiplexers. Storing which halves were lowered and which were raised lets every array flop reset to 0, so dfrtp_1 replaced dfstp_1. The netlist now has 123 cells and 1506 transistors.
@@ -78,7 +80,12 @@ The minimum transmission gates that feed the opposite input to the replicas have
 
 ## Power-down current set by leakage at ff_hot (test_pin)
 
-The power-down row passes at every corner, but at ff_hot with little margin: the test_pin bench gave 848 nA against 1000 nA (signoff sim of test_pin at ff_hot on the extracted core), where tt gave 6.3 nA and ss_cold 1.8 nA. A scratch run at ff_hot with rst_n low from the start and vdda split by block gave 486 nA in the two bootstraps, 286 nA in the comparator, 74 nA in the array drivers' vdda part, 0.1 nA in sampler_core and 0.4 nA from vref, 846 nA in all. It is the subthreshold leakage of minimum-length devices that sit off across the whole supply in hold: the pass and middle-tie pfets and the inverter and NOR devices of each bootstrap, and the comparator's buffers and set-reset latch. Nothing is faulty. If more margin is wanted, the devices that are off in hold and on no speed path can be made longer. At tt and ss_cold the figure is still falling at the end of the 323 ns of power-down (7.4 then 6.3 nA in the last two 100 ns windows at tt, and 4.3 nA after 1.2 us in a scratch run), so those two are upper bounds.
+The power-down row passed at every corner, but with little margin at ff_hot: the test_pin bench gave 848 nA against 1000 nA, where tt gave 6.3 nA and ss_cold 1.8 nA. A scratch run at ff_hot with rst_n low from the start and vdda split by block gave 486 nA in the two bootstraps, 286 nA in the comparator, 74 nA in the array drivers' vdda part, 0.1 nA in sampler_core and 0.4 nA from vref. It was the subthreshold leakage of minimum-length devices that sit off across the whole supply in hold, about 56 nA per um of pfet at ff_hot. The row is now 250 nA at every corner, and the devices off the speed paths changed:
+- Bootstrap: the pass, middle-tie, pulldelay and new cut pfets went to L = 0.18 um, about 40 times less leakage at ff_hot. Both bootstraps leak 12.3 nA at ff_hot in a scratch deck (one bootstrap with its load, sample low, mean of the last 100 ns of 400 ns), against 502 nA before.
+- Comparator: the output inverters' pfets take their supply through a header that is off in reset, because a longer inverter pfet moves the trip point and cost 0.11 to 0.30 ns. The set-reset latch's pfets driven by the other output are at L = 0.2 um. 5.1 nA at ff_hot, against 287 nA.
+- Drivers: the last re-enable pull-up is stacked, 2.4 nA at ff_hot against 74.8 nA.
+
+test_pin at ff_hot then gave 22.4 nA (`signoff sim`, schematic blocks, extracted core), and 23.4 nA in the CI run of commit 97a112b with the input cut's reset stack, against 2.9 nA at tt and 2.4 nA at ss_cold. At tt and ss_cold the comparator's tail capacitor still recharges slowly in reset, as 1/t, so those figures are upper bounds.
 
 ## Held difference drifts in held frames (test_pin)
 
@@ -96,11 +103,57 @@ So the drift was the solver's, from device bypass. Bypass skips a device's evalu
 
 ## Held difference compressed near full scale (sampling network)
 
-The held top-plate difference falls short of its linear value by 4.7 mV at ±1.4 V at tt, about 1.7 LSB. The model's staircase block run (`signoff sim` of model_sndr, extracted core) and a co-simulated run of dc_sweep's sequence with the top plates saved both show it, -4.75 mV at +1.40 V and +4.73 mV at -1.40 V in the latter, so it is no artefact of the block run. The model fits it as a cubic in the sampled difference (a3 of -1.24e-3 at tt, -1.51e-3 at ss_cold, -1.09e-3 at ff_hot, V per V cubed), and its third harmonic, about -64 dBc at full scale, is the largest error term after quantisation. It holds the modelled SNDR at 59.0 dB at ss_cold and 59.5 dB at ff_hot, so the 58 dB row passes and the 60 dB stretch does not. We have not traced it. The likeliest cause is the main switch's channel charge, which changes with the input through the threshold's body effect even with a bootstrapped gate. Splitting the compression between the two plates (a bottom-plate-style early opening of a small series switch) would be the first fix to try.
+The held top-plate difference fell short of its linear value by 4.7 mV at ±1.4 V at tt, about 1.7 LSB. The model's staircase block run and a co-simulated run of dc_sweep's sequence with the top plates saved both showed it, and the model fitted it as a cubic in the sampled difference (a3 of -1.24e-3 at tt, -1.51e-3 at ss_cold, -1.09e-3 at ff_hot, V per V cubed), about -64 dBc of third harmonic at full scale. Variants of the staircase run traced it: with 1 ohm sources in place of 100 ohm, or an ideal gate drive in place of the bootstraps, the cubic was 25 to 100 times smaller. The bootstrap grounded its bottom node while the input nfet, whose gate was the boosted gate, still conducted, so each input was pulled towards ground through its source impedance as the switch opened, by an amount that depended on its level. Pulling the gate down first would not have been enough, because the pass and charging pfets would then have emptied the boot capacitor out of vin while the switch still conducted.
 
-## Comparator decisions in the converter differ from its bench (comparator)
+Fix: the input nfet now has a gate of its own in the floating domain and is turned off first. A small latch supplied by the top and bottom nodes is kicked by sample through two MIM capacitors of 7 fF and 9 fF, and its output cuts the input nfet as tracking ends. A cascoded stack resets it outright as tracking starts (see the note on the input cut stuck through tracking). Only then does pulldown ground the bottom node, and the bottom node, the top node and the gate fall together through the pass pfet, which stays on. Currents inside the floating domain draw nothing from vin, and the gate stays within the boost of the top node, so there is no window between the switch opening and the stress limit to time. This departs from the order in the plan (cut the pass and charging pfets, pull the gate down, then release the bottom node from the gate's level), which would still have fed several fC of the gate's coupling to the floating domain out of vin. The rule is the same: while the main switch conducts, vin supplies only the switch's own capacitances. The input nfet went from 2 um to 0.42 um, because its junction to the bottom node's p-well and its overlap are what vin still feeds. The kick capacitors load the top node, so the boot capacitor went from 0.3 pF to 0.4 pF to keep the boost.
 
-In a co-simulated run of dc_sweep's sequence at tt with the top plates saved, the last two decisions of a conversion went against differences of up to 2.2 mV at the comparator's inputs (for example +2.13 mV read as N higher in the -1.40 V frame), and mostly in the direction opposite to the decision before. The comparator_offset bench, whose inputs are driven through 100 ohm, shows no such memory and gives -0.15 mV at ss_cold and ff_hot on nominal devices. The model carries only the bench's offset, so model_match differs from the transistors by up to 1 LSB, at the ends of the range, at every corner (tt, ss_cold and ff_hot, `signoff sim` of the block runs against the transistor codes). We have not traced it. A state left on an internal node that is not reset, acting on the floating top plates, would explain it. Until it is found, the model may not match the transistors by more than the 1 LSB of its row.
+| Figure, schematic bootstrap, extracted core | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| a3 of the staircase, before (`signoff sim`) | -1.24e-3 | -1.51e-3 | -1.09e-3 |
+| a3 of the staircase, bootstrap changed alone (`signoff sim`) | -3.1e-5 | -7.5e-6 | -5.8e-6 |
+| a3 of the staircase, every change of this step (CI run of commit 97a112b) | +2.6e-5 | +8.0e-6 | -6.2e-5 |
+| Charge through the bootstrap's vin pin, pull-down edge to gate at vin + 0.4 V (CI) | 0.43 fC | 0.41 fC | 0.40 fC |
+| The same from sample's falling edge, the cut included (CI) | 1.59 fC | 1.59 fC | 1.48 fC |
+| Largest terminal difference of a bootstrap device (CI) | 1.975 V | 1.910 V | 2.101 V |
+| Smallest boost (CI) | 1.51 V | 1.38 V | 1.60 V |
+
+The window of the charge row ends at vin + 0.4 V because a dc sweep of one main-switch finger needs at least 0.66 V of gate drive for 100 nA W/L at 50 mV (ff_hot, vin = 0.2 V), so the switch has opened by then at every corner. The measurement was checked in a copy of the bench at tt: a 20 uA pulse of 101 ps inside one window raised that window's charge by 2.02 fC, a -30 uA pulse gave its magnitude, and an unreachable threshold printed every window as missing and the figure as 1e15 fC. The sampling instant now differs by 56 to 60 ps between 0.2 V and 1.6 V inputs (50 ps before at ss_cold).
+
+Variants that failed on the way, each in a copy of the bootstrap bench:
+- A symmetric latch of minimum devices kicked by sample and its inverse absorbed the kick at the start of tracking (its node reached only 0.19 V), so the input nfet never turned on again and nothing tracked.
+- Keepers of L = 4 um gated by pgate cancelled the kick with their 14 fF of channel.
+- A latch cleared through the hold and kicked by sample at both edges gave a cubic of 5.6e-6 at tt, but sample's rise drove cutb 2.59 V above the top node.
+- A kick driver with no edge at the start of tracking (a pass gate on lateb) left its node weakly held, and the falling domain dragged it to -0.8 V (2.59 V of stress).
+- The cut driven from a local two-gate copy of sample came after the pull-down, and vin fed 3.6 to 6.7 fC.
+- The main kick on the top-side node was too slow, with 1.0 to 1.3 fC.
+- The bottom pull-down on an inverter of its own put 2.12 to 2.15 V between release and bottom at ff_hot.
+- The middle tie left on sampleb after the bottom pull-down moved to pulldown let the middle node float and reach 2.149 V against pulldown at ff_hot, so the tie now shares pulldown. At L = 0.25 um the tie and the pulldelay pfet lifted it to 2.137 V, so they are at L = 0.18 um.
+- A cutb kick capacitor of 1.5 um gave 2.08 V between cutb and sample at tt.
+- Three boot units of 100 fF left 1.32 V of boost at ss_cold, because the kick capacitors load the top node. The capacitor is now three units of 133 fF.
+
+## Comparator decisions in the converter differ from its bench (comparator, cdac_drivers)
+
+In a co-simulated run of dc_sweep's sequence at tt with the top plates saved, 8 of 100 decisions went against the plate difference read 0.2 ns before comp_clk rose, by up to 2.16 mV, all among the last three of a frame. The comparator_offset bench, whose inputs are driven through 100 ohm, showed no such memory, and the comparator's internal nodes started every evaluation alike. The cause was outside it. At the start of evaluation the tail fell from 0.40 V to 0.09 V within 50 ps and the pair's gate charge left both floating plates at once, about 9 to 15 mV of common-mode kick. The bottom-plate lines followed that fast kick through their capacitors far more where pfets held them at vref (1.4 V of gate drive, holes, 3.1 times the nfet's on-resistance on a 128-unit line at tt) than where nfets held them at ground. So the plate whose side had more halves at vref moved about twice as far, a differential error during the decision that grew with the code's distance from mid-scale. That also explains why the model's gain fell short of the transistors' at the ends of the range.
+
+A new bench (plate_kick) holds the control words static at a full-scale code, every P half at vref and every N half at ground, with the plates floating at equal levels, and prints the largest change of the plates' difference in the first nanosecond of evaluation. A first evaluation and its reset run before the measured one, because from the operating point the tail starts near 0.7 V instead of the 0.4 V that reset leaves. Replaying the measured tail and x waveforms into the input pair alone at tt split the kick: the pair turning on as the tail falls gives 3.0 fC within 50 ps and on its own the whole fast peak, the x lift -0.4 fC, the later x discharge 5.3 fC over 0.1 to 1 ns, and the tail nfet's gate edge 0.01 fC.
+
+Fix, in both blocks, since their effects multiply:
+- Comparator: the tail is a weak 0.42/0.4 um nfet loaded by a 50 fF MOS capacitor, so it falls over about half a nanosecond and the pair's charge leaves the plates slowly enough for the lines to hold. Cascodes keep the x lift and the x fall off the pair's overlap. The latch went to L = 0.2 um, which won back 0.15 ns.
+- Drivers: every pfet now has its nfet's on-resistance, and the nfets are built from 0.42 um fingers, which move with the corners like the pfet (+11% and -9%, where a wide nfet moves under 2% and the pfet +22% and -14%). The on pfet's channel holds its line through its gate by about 8 fF more than the nfet's on a 128-unit line, so a pfet gate capacitor from each line to vref, inverted only while the line is at ground, makes that up. The 128-unit half now settles to 0.25 LSB in 1.4 ns at ss_cold instead of 4.2 ns, and its control input has 15.4 fF instead of 6.8 fF.
+
+| plate_kick, largest differential change in the first ns, `signoff sim` | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| before | 9.01 mV | 8.66 mV | 9.08 mV |
+| comparator changed alone | 1.10 mV | 1.20 mV | 1.07 mV |
+| drivers changed alone | 0.19 mV | 0.38 mV | 2.18 mV |
+| both | 0.012 mV | 0.050 mV | 0.025 mV |
+| both, with the tail held at vdda in reset, CI run of commit 97a112b | 0.034 mV | 0.082 mV | 0.063 mV |
+
+In the same CI run the co-simulated DC sequence decided against the plates twice in 100 decisions at ff_hot, by at most 0.133 mV, and never at tt or ss_cold. With the drivers alone, ff_hot was set by the old comparator's decision kickback about 0.5 ns after the edge. The same bench with the codes swapped flipped the sign and kept the size at every corner. The matching rests on the sign-off corners pairing low vdd with cold. At ff, 1.98 V, -40 C the ratio of the on-resistances is 1.43 and at ss, 1.62 V, 85 C it is 0.69, against 4.36 and 2.34 before, which `make crossings` has not yet run.
+
+Variants that failed, each plate_kick at tt, ss_cold and ff_hot:
+- Comparator: a tail gate ramped by a weak pfet still switched the current on late and steeply (3.0 mV within 3 ns at 3.27 ns of delay); a weak tail alone gave 2.83 mV; cascodes on the old tail 7.35 mV, because the fast part is the tail's fall and not x; a pair of 4/0.8 um at the same area 8.3 mV; wider pairs of 12/0.27 and 16/0.2 um 1.03 mV, not worth the capacitance; a 4 x 4 um tail capacitor 0.79 mV, but it left the tail at 0.345 V in reset and added 3.3 fF of input capacitance.
+- Drivers: a pre-inverter supplied from vref in front of each driver, matched at tt, gave 1.44, 0.82 and 2.60 mV, because the on-resistance ratio spreads more over the corners with vref on both gates (±28%) than with the logic's vdd levels (±20%). Pfets widened to match at tt gave 1.26, 0.52 and 2.21 mV, with 1.26 mV of code-dependent kick left at the fast edge from the channel capacitance difference. Today's pfets with weakened nfets gave 0.97, 1.56 and 4.00 mV, because the lighter plates took a larger common-mode kick. Nfets lengthened to L = 0.42 um moved the wrong way with the corners (-13% and +9%). Fingers without the gate capacitors left a code-dependent 0.59, -0.35 and 0.86 mV.
 
 ## Whole-converter runs over the CPU budget (test_pin, model_match)
 
@@ -125,3 +178,21 @@ The offset bench now halves a ±25 mV interval ten times with a static input, in
 ## Four staircase frames were too few for the array weights (model block runs)
 
 To save CPU time the model's staircase was cut from six sampled levels to four (±0.5 V and ±1.4 V). In the first CI run with it, model_agreement read 2 LSB at ff_hot (transistor codes 33 and 8 against the model's 35 and 10 at -1.33 V and -1.40 V), where six levels had given 1 LSB in a `signoff sim` run of the same blocks. Each half's weight is the mean of the steps it takes in the staircase, and the top plates sit at different levels in each frame, so their junction capacitance changes the step by up to 0.4%. With four frames each half is averaged over only two levels, and the 64-unit halves moved by 0.37 fF. The staircase is back at six levels (±0.3, ±0.9 and ±1.4 V). A model of the top-plate capacitance against level would be the proper fix.
+
+## Time steps too coarse for the slow tail (dc_sweep, model_match)
+
+With the comparator's half-nanosecond tail, the co-simulated sequence at trtol = 20 decided against the plates 9 times at ff_hot, by up to 1.46 mV, and at tt twice by 0.08 mV, where trtol = 7 gave no decision against at tt or ff_hot (`signoff sim` of model_match, the same netlists). The codes at the range points moved by 1 LSB between the two. The steps skipped over the tail's edge, so the integration was resolved too coarsely. dc_sweep.sp, which both dc_sweep and the co-simulated sequence run, and test_pin now step at trtol = 7, which costs about a quarter more time (63 s against 50 s of analysis for the co-simulated sequence at ff_hot). To keep CI's longest run short, dc_sweep runs as three parts of three, three and two points at once, each after its own warm-up frame, so its longest run has four frames instead of five.
+
+## Plate capacitance depended on the plates' difference (comparator)
+
+With the cubic of the sampling instant gone, model_sndr at ff_hot fell from 59.3 to 58.2 dB (two mismatch samples, `signoff sim`), with odd harmonics at -67, -69 and -71 dBc. The model's block values traced it: the 128-unit halves stepped 0.8% further when lowered than when raised at ff_hot, and the model with binary weights gave 61.8 dB. The staircase with the comparator replaced by two linear 12 fF capacitors gave 0.1% between the two, so the comparator was the cause. In reset the tail floated a threshold below the higher input, which left that input's device on and the other's off, so each plate's capacitance depended on the plates' difference. A staircase run of the design before this step at ff_hot showed the same asymmetry, 0.64%, beside the old cubic.
+
+Fix: a small pfet holds the tail at vdda in reset, so both input devices are off whatever the plates hold. The staircase then gave 0.4% at ff_hot, and model_sndr 59.6 and 59.7 dB at ff_hot and 60.6 and 60.7 dB at ss_cold (two samples each). With the input cut's reset as well, the CI run of commit 97a112b gave 59.33 to 59.84 dB at ff_hot and 60.73 to 60.75 dB at ss_cold on all three samples. The tail now falls from vdda, so the decision at 1 mV takes 3.16 ns at ss_cold instead of 2.35 ns, and the offset sigma over the 30 seeds rose from 2.93 to 3.30 mV at tt. The rest of the asymmetry is the pair's gate-to-body depletion capacitance, which depends on each plate's own level.
+
+## Input cut stuck through tracking on a mismatch sample (bootstrap)
+
+The first CI run with the input cut gave 57.4 dB of model_sndr at ff_hot on mismatch sample 3, against 59.6 and 59.7 dB on the other two, with a second harmonic at -60.9 dBc. The model's block values carried a second-order pedestal (-1.2e-3 V per V squared), and a staircase run of the bootstrap before the cut on the same sample had none. Waveforms of that sample's staircase showed the N side's latch still cut through the whole of tracking (the input nfet's gate at the bottom node), so that bootstrap never tied its bottom node to vin. At the start of tracking the reset went through a weak cascode on cutb, which had to beat the stack that holds cutb down once the gate rises, and on that sample it lost the race. The bootstrap bench on three mismatch samples showed nothing, because with the input nfet off no charge flows from vin and the boost still reads right.
+
+Fix: a cascoded stack now pulls cut to ground while sample is high and lateb still grounds the bottom node, so the latch is reset outright whatever the kick did. Its first version, with 2 um devices gated by sample, raised the largest terminal difference to 1.984 V at tt and 2.133 V at ff_hot through the load on cut and on sample. Gating it from pulldelay instead let the reset's fall kick cutkick below ground through the 9 fF capacitor (2.27 V at ff_hot). With 1 um devices the stack's inner node sat at ground while the top one was kicked above vdda at the start of hold (2.111 V), and tying both inner nodes to vdda through sample shorted vdda to ground in hold (200 uA of power-down current at ff_hot). The final stack ties its lower node to vdda only until lateb rises. It gives 1.976 V at tt, 1.910 V at ss_cold and 2.101 V at ff_hot, 0.40 to 0.43 fC through vin, 23.4 nA of power-down current at ff_hot, and a symmetric staircase on all three samples at ff_hot (`signoff sim` of each bench).
+
+A deck of the block runs rerun by hand with ngspice, without the kit's compatibility mode (ngbehavior=hsa) that signoff and the project's own runs set, gave held levels up to 3.4 mV away from the signoff run on the same sample, and no second-order term. Scratch runs of a signoff deck must keep its start-up file.
