@@ -60,7 +60,7 @@ def main():
         print(f"code_model_{frame} = {model_code}")
         print(f"code_diff_{frame}_lsb = {difference}")
     print(f"decisions = {len(judged)}")
-    print(f"decisions_against = {sum(1 for _, difference, high_p in judged if (difference > 0) != bool(high_p))}")
+    print(f"decisions_against = {sum(1 for _, difference, high_p in judged if decisions.went_against(difference, high_p))}")
     print(f"decision_against_max_mv = {worst * 1e3:.4f}")
     print(f"held_cubic_signed_mv_per_v3 = {parameters['pedestal'][3] * 1e3:.4f}")
     print(f"held_cubic_mv_per_v3 = {abs(parameters['pedestal'][3]) * 1e3:.4f}")

@@ -42,6 +42,11 @@ def crossings(time, signal, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def went_against(difference, high_p):
+    """True where the comparator judged the plate that was lower to be higher."""
+    return difference != 0 and (difference > 0) != bool(high_p)
+
+
 def against(time, waves, vdd):
     """Each decision after the first valid pulse, as (time, plate difference, 1 if P was judged
     higher), and the largest difference that a decision went against (0 if none did)."""
@@ -72,7 +77,7 @@ def against(time, waves, vdd):
             raise DecisionError(f"the comparator's outputs agree at {capture:.4e} s")
         judged_p = 1 if high_p > half else 0
         decisions.append((float(rise), float(difference), judged_p))
-        if (difference > 0) != bool(judged_p) and difference != 0:
+        if went_against(difference, judged_p):
             worst = max(worst, abs(float(difference)))
     if not decisions:
         raise DecisionError("no evaluation ended inside the run")

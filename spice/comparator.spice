@@ -24,7 +24,7 @@ xinn drainn inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.4 ad=2.32 as=2.32 pd=16
 * cascodes
 * The pair's drains stay a threshold below vdda while the reset pfets lift x at the clock edge and
 * while x falls, so neither swing reaches the inputs through the pair's overlap capacitance.
-xcasp xp vdda drainp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcasp xp vdda drainp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 um: half the latch nfets' width, so the x nodes stay light
 xcasn xn vdda drainn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cross-coupled latch
@@ -55,7 +55,7 @@ xbnn setn yn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * so a header that is off in reset takes the supply instead.
 xclockbp clockb clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xclockbn clockb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xheader supply clockb vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xheader supply clockb vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 3 um: wider than both 2 um inverter pfets, so the edge into the latch keeps its speed
 
 * set-reset latch, holds through reset
 * 2 um series pfets: drives a flop D pin and wire in under 0.3 ns

@@ -298,6 +298,13 @@ class Decisions(unittest.TestCase):
         self.assertEqual(worst, 0.0)
         self.assertAlmostEqual(judged[0][1], 1e-3, delta=1e-6)
 
+    def test_went_against(self):
+        self.assertTrue(decisions.went_against(-1e-4, 1))
+        self.assertTrue(decisions.went_against(1e-4, 0))
+        self.assertFalse(decisions.went_against(1e-4, 1))
+        self.assertFalse(decisions.went_against(-1e-4, 0))
+        self.assertFalse(decisions.went_against(0.0, 1))
+
     def test_none_against(self):
         self.assertEqual(decisions.against(*self.waves([(1e-3, 1), (-1e-3, 0)]), self.vdd)[1], 0.0)
 

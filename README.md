@@ -86,7 +86,7 @@ The project needs the `signoff` command, which is the project's sign-off: it run
 | layout/ | sampler_core.tcl, the Magic script that draws the sampling core from the kit's device generators. |
 | rtl/ | sar_logic.sv, the SAR control. |
 | flow/ | Synthesis of the logic to sky130_fd_sc_hd, the stock OpenROAD flow with its constraints and timing script, and the conversion of the netlists to a SPICE subcircuit. |
-| model/ | The real-number model (sar_analog.sv around rtl/sar_logic.sv), its block runs, the production trim, the spectrum and linearity code, and the co-simulated logic for the transistor decks. |
+| model/ | The real-number model (sar_analog.sv around rtl/sar_logic.sv), its block runs, the production trim, the spectrum and linearity code, the check of the transistor sequence's decisions against the top plates, and the co-simulated logic for the transistor decks. |
 | benches/ | ngspice testbenches, the Tcl scripts that reduce their output, and the command benches of the model, the logic and dc_sweep. |
 | signoff/ | The converter's configuration with the copy of the locked limits, the drawn core's own configuration, and the pending list. |
 | sweeps/ | The crossed-corner configuration and the model records, which `make crossings` and `make records` run and CI does not. |

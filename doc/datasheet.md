@@ -75,6 +75,8 @@ The largest bootstrap terminal difference misses the project's 1.98 V goal at ff
 
 The figures assume a source impedance of 100 ohm on vinp and vinn. While a main switch conducts, its input supplies only the switch's own capacitances. Each bootstrap turns its input nfet off first, by a latch in its floating domain, and only then pulls the floating domain and the gate down together, so the charge that the input draws through the bootstrap's vin pin is small and does not depend on the level.
 
+From the same CI run, schematic bootstraps and extracted core:
+
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
 | Charge through a bootstrap's vin pin, from its pull-down edge to the gate at vin + 0.4 V | 0.43 | 0.41 | 0.40 | fC |
