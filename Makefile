@@ -8,6 +8,8 @@ CORNER ?= tt
 # three quarters of the cores as signoff jobs, because each of dc_sweep's three jobs runs two
 # ngspice processes at once and sets the length of the run
 JOBS ?= $(shell expr $$(nproc) \* 3 / 4)
+# make crossings runs dc_sweep at every crossing, so three eighths of the cores as jobs
+CROSSING_JOBS ?= $(shell expr $$(nproc) \* 3 / 8)
 
 .PHONY: all convert logic flow layout generated check-generated unit logic-test signoff test pending plots reltol-check tight-codes tight-tt tight-ff_hot trim records crossings clean
 
@@ -112,7 +114,7 @@ records: layout
 
 # every block's shortest bench at the crossed corners, outside CI
 crossings: logic layout flow
-	signoff run sweeps/crossings.toml -j $(JOBS)
+	signoff run sweeps/crossings.toml -j $(CROSSING_JOBS)
 
 clean:
 	rm -rf build

@@ -44,7 +44,8 @@ lholdyn xfrozen.yn vdda 1m
 
 .control
 * a .save line would also empty the noise plots
-save v(clk) v(xtimed.xp) v(xtimed.xn) v(xtimed.yp) v(xtimed.yn) v(vdda)
+* the tail device's own current, since the vss pin also returns the falling nodes' junction currents
+save v(clk) v(xtimed.xp) v(xtimed.xn) v(xtimed.yp) v(xtimed.yn) v(vdda) @m.xtimed.xtail.msky130_fd_pr__nfet_01v8[id]
 tran 10p 20n
 let half = v(vdda)[0]/2
 * Integration starts once the x nodes fall 20 mV below the supply, not at the clock edge, because
@@ -57,13 +58,30 @@ let latch_mid = (v(xtimed.yp)+v(xtimed.yn))/2
 meas tran edge when v(clk)=$&half rise=1
 meas tran started when drain_mid=$&start_level fall=1 td=$&edge
 meas tran integrated when latch_mid=$&level fall=1
-let t_integrate = integrated - started
+let t_window_ns = 1e9*(integrated - started)
+echo t_window_ns = $&t_window_ns
+meas tran q_tail integ @m.xtimed.xtail.msky130_fd_pr__nfet_01v8[id] from=$&started to=$&integrated
+set q_tail = $&q_tail
+
+* The noise power goes as the inverse of the pair's gm integrated over the window, and gm follows the
+* tail current, so the window counts as the tail's charge over the frozen copy's full current. A tail
+* that ramps through the window then reads as the shorter time that it really integrates for.
+delete all
+save @m.xfrozen.xtail.msky130_fd_pr__nfet_01v8[id]
+op
+let i_full = @m.xfrozen.xtail.msky130_fd_pr__nfet_01v8[id]
+let t_integrate = $q_tail/i_full
+let i_full_ua = 1e6*i_full
+let q_tail_fc = 1e15*$q_tail
 let t_integrate_ns = 1e9*t_integrate
 let bandwidth = 1/(2*t_integrate)
+echo i_full_ua = $&i_full_ua
+echo q_tail_fc = $&q_tail_fc
 echo t_integrate_ns = $&t_integrate_ns
 
 delete all
-noise v(xfrozen.xp,xfrozen.xn) vnoisep dec 40 1e5 $&bandwidth
+* The sweep ends at its last point below the bandwidth, within 1.2% of it at 200 points a decade.
+noise v(xfrozen.xp,xfrozen.xn) vnoisep dec 200 1e5 $&bandwidth
 setplot noise2
 * estimate only, the transient itself carries no device noise
 let noise_estimate_mv_rms = 1000*inoise_total

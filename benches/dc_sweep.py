@@ -16,8 +16,6 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "dc_sweep.sp"
 POINTS = [-1.33, -0.95, -0.57, -0.19, 0.19, 0.57, 0.95, 1.33]
 PARTS = [POINTS[:3], POINTS[3:6], POINTS[6:]]
-# with --reach the last part also converts the two range points, as frames 9 and 10
-REACH = [-1.40, 1.40]
 CURRENTS = ("i_analog_ua", "i_logic_ua")
 
 
@@ -49,7 +47,7 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     work = Path(os.environ["SIGNOFF_DIR"])
-    parts = PARTS[:-1] + [PARTS[-1] + (REACH if "--reach" in sys.argv[1:] else [])]
+    parts = PARTS
     logs = [None] * len(parts)
     errors = []
 

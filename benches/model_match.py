@@ -64,6 +64,10 @@ def main():
     print(f"decision_against_max_mv = {worst * 1e3:.4f}")
     print(f"held_cubic_signed_mv_per_v3 = {parameters['pedestal'][3] * 1e3:.4f}")
     print(f"held_cubic_mv_per_v3 = {abs(parameters['pedestal'][3]) * 1e3:.4f}")
+    asymmetry, worst_asymmetry = blocks.step_asymmetry(parameters)
+    for side in "pn":
+        print(f"step_asymmetry_{side}_pct = {asymmetry[side]:.4f}")
+    print(f"step_asymmetry_pct = {worst_asymmetry:.4f}")
     print(f"code_neg_fs = {transistor_codes[8]}")
     print(f"code_pos_fs = {transistor_codes[9]}")
     print(f"code_diff_max_lsb = {largest}")

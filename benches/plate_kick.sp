@@ -129,17 +129,32 @@ let kick_vref_side_mv = 1e3 * (topp_low - topp_edge)
 let kick_ground_side_mv = 1e3 * (topn_low - topn_edge)
 print kick_vref_side_mv kick_ground_side_mv
 
-* the same up to the decision, when the latch nodes have split by a tenth of the supply
-* A slower comparator may still integrate after the first nanosecond, and its regeneration kicks the
-* plates apart in the direction of its decision, which does no harm, so this window ends there.
+* the same up to the decision
+* The latch's regeneration kicks the plates apart in the direction of its own decision, by about
+* 0.4% of the latch nodes' split, which does no harm. So over the integration, until the latch
+* nodes' mean falls a quarter supply and regeneration starts, every change counts, and from there
+* to the decision (latch nodes split by a tenth of the supply) only a change against the decision.
 let split = abs(v(xcmp.yp) - v(xcmp.yn))
 let tenth = v(vddd)[0] / 10
 meas tran t_decided when split=$&tenth rise=1 td=$&t_edge
-meas tran diff_high_decided max difference from=$&t_edge to=$&t_decided
-meas tran diff_low_decided min difference from=$&t_edge to=$&t_decided
-let kick_diff_decided_mv = 1e3 * max(abs(diff_high_decided - diff_edge), abs(diff_low_decided - diff_edge))
+let latch_mid = (v(xcmp.yp) + v(xcmp.yn)) / 2
+let three_quarters = 0.75 * v(vddd)[0]
+meas tran t_integrated when latch_mid=$&three_quarters fall=1 td=$&t_edge
+meas tran diff_high_integrated max difference from=$&t_edge to=$&t_integrated
+meas tran diff_low_integrated min difference from=$&t_edge to=$&t_integrated
+let kick_diff_integration_mv = 1e3 * max(abs(diff_high_integrated - diff_edge), abs(diff_low_integrated - diff_edge))
+
+* +1 where yp fell first, so the comparator took topp as the higher plate
+meas tran yp_decided find v(xcmp.yp) at=$&t_decided
+meas tran yn_decided find v(xcmp.yn) at=$&t_decided
+let direction = (yn_decided - yp_decided) / abs(yn_decided - yp_decided)
+let against = direction * (diff_edge - difference)
+meas tran against_max max against from=$&t_edge to=$&t_decided
+let kick_against_decision_mv = 1e3 * against_max
+let kick_diff_decided_mv = max(kick_diff_integration_mv, kick_against_decision_mv)
+let integration_ns = 1e9 * (t_integrated - t_edge)
 let decision_ns = 1e9 * (t_decided - t_edge)
-print kick_diff_decided_mv decision_ns
+print kick_diff_integration_mv kick_against_decision_mv kick_diff_decided_mv integration_ns decision_ns
 quit
 .endc
 

@@ -385,6 +385,20 @@ def fit_parameters(values, vref):
     return parameters
 
 
+def step_asymmetry(parameters, half=7):
+    """How much further a side's lowered half steps than its raised half of the same weight, in percent
+    of their mean, for each side, and the larger magnitude. The comparator's gate capacitance on the
+    plates makes it nonzero."""
+    asymmetry = {}
+    for side in "pn":
+        lowered = parameters["c_high"][side][half]
+        raised = parameters["c_low"][side][half]
+        if not (math.isfinite(lowered) and math.isfinite(raised)) or lowered <= 0 or raised <= 0:
+            raise BlockRunError(f"half {half} of side {side} has no positive step ({lowered}, {raised})")
+        asymmetry[side] = 200.0 * (lowered - raised) / (lowered + raised)
+    return asymmetry, max(abs(value) for value in asymmetry.values())
+
+
 def plain_deck(path, header, netlist):
     """A project deck with its own model and cell lines replaced by signoff's."""
     lines = []

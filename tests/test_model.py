@@ -128,6 +128,33 @@ class BlockFit(unittest.TestCase):
         with self.assertRaises(blocks.BlockRunError):
             blocks.fit_parameters(values, 1.4)
 
+    def test_step_asymmetry(self):
+        # P lowers 0.4% further than it raises, N raises 0.2% further than it lowers
+        weights = self.weights()
+        weights[("high", "p", 7)] = 128 / 530.0 * 1.002
+        weights[("low", "p", 7)] = 128 / 530.0 * 0.998
+        weights[("high", "n", 7)] = 128 / 530.0 * 0.999
+        weights[("low", "n", 7)] = 128 / 530.0 * 1.001
+        parameters = blocks.fit_parameters(staircase_values(weights, [0, 0, 0, 0]), 1.4)
+        asymmetry, worst = blocks.step_asymmetry(parameters)
+        self.assertAlmostEqual(asymmetry["p"], 0.4, delta=1e-6)
+        self.assertAlmostEqual(asymmetry["n"], -0.2, delta=1e-6)
+        self.assertAlmostEqual(worst, 0.4, delta=1e-6)
+
+        # the larger one on the other side, and negative
+        parameters["c_low"]["n"][7] = parameters["c_high"]["n"][7] * 1.006
+        _, worst = blocks.step_asymmetry(parameters)
+        self.assertAlmostEqual(worst, 0.5985, delta=1e-3)
+
+    def test_step_asymmetry_garbled(self):
+        parameters = blocks.fit_parameters(staircase_values(self.weights(), [0, 0, 0, 0]), 1.4)
+        parameters["c_low"]["n"][7] = float("nan")
+        with self.assertRaises(blocks.BlockRunError):
+            blocks.step_asymmetry(parameters)
+        del parameters["c_high"]["p"]
+        with self.assertRaises(KeyError):
+            blocks.step_asymmetry(parameters)
+
     def test_decisions(self):
         self.assertEqual(blocks.decisions_for(1.4)[0], 1)
         self.assertEqual(blocks.decisions_for(-0.3)[0], 0)
