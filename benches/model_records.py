@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Long model records at one corner: full-code DNL and INL, and a long near-Nyquist spectrum."""
+"""Long model records at one corner: full-code DNL and INL, and long spectra near Nyquist and at 0.2 MHz."""
 
 import json
 import os
@@ -20,11 +20,34 @@ import trim  # noqa: E402
 RAMP_POINTS = 8192
 RAMP_SPAN = 1.47
 
-# 8191 cycles in 16384 conversions at 2 MS/s, 0.99988 MHz
+# 16384 conversions at 2 MS/s, 8191 cycles (0.99988 MHz) and 1639 cycles (0.20007 MHz)
 SAMPLE_RATE = 2e6
 RECORD = 16384
 CYCLES = 8191
+CYCLES_LOW = 1639
 AMPLITUDE = 1.4
+
+
+def spectrum_record(model, cycles, trim, path):
+    """Codes of a full-scale coherent tone, with its spectrum in dBc written to path."""
+    frequency = cycles / RECORD * SAMPLE_RATE
+    record = model.tone(frequency, AMPLITUDE, RECORD + 2, trim=trim)[2:]
+    power = spectrum.power(record, cycles)
+    power_db = 10 * numpy.log10(power / power[cycles] + 1e-30)
+    with open(path, "w") as output:
+        output.write("# frequency_mhz power_dbc, model, rectangular window, coherent\n")
+        for index in range(1, len(power_db)):
+            output.write(f"{index / RECORD * SAMPLE_RATE / 1e6:.6f} {power_db[index]:.2f}\n")
+    return record
+
+
+def print_figures(record, cycles, suffix):
+    sndr, enob = spectrum.sndr(record, cycles)
+    print(f"sndr_{suffix}_db = {sndr:.3f}")
+    print(f"enob_{suffix} = {enob:.3f}")
+    print(f"snr_{suffix}_db = {spectrum.snr(record, cycles):.3f}")
+    print(f"sfdr_{suffix}_db = {spectrum.sfdr(record, cycles):.3f}")
+    print(f"thd_{suffix}_db = {spectrum.thd(record, cycles):.3f}")
 
 
 def main():
@@ -47,17 +70,12 @@ def main():
     print(f"dnl_max_lsb = {numpy.abs(dnl).max():.3f}")
     print(f"inl_max_lsb = {numpy.abs(inl).max():.3f}")
 
-    frequency = CYCLES / RECORD * SAMPLE_RATE
-    record = model.tone(frequency, AMPLITUDE, RECORD + 2, trim=best)[2:]
-    sndr, enob = spectrum.sndr(record, CYCLES)
-    power = numpy.abs(numpy.fft.rfft(numpy.asarray(record, dtype=float) - numpy.mean(record))) ** 2
-    power_db = 10 * numpy.log10(power / power[CYCLES] + 1e-30)
-    with open(work / "spectrum.txt", "w") as output:
-        output.write("# frequency_mhz power_dbc, model, rectangular window, coherent\n")
-        for index in range(1, len(power_db)):
-            output.write(f"{index / RECORD * SAMPLE_RATE / 1e6:.6f} {power_db[index]:.2f}\n")
-    print(f"sndr_long_db = {sndr:.3f}")
-    print(f"enob_long = {enob:.3f}")
+    record = spectrum_record(model, CYCLES, best, work / "spectrum.txt")
+    print_figures(record, CYCLES, "long")
+
+    # harmonics 2 to 4 sit at 0.4, 0.6 and 0.8 MHz, and the higher ones fold back below 1 MHz
+    record = spectrum_record(model, CYCLES_LOW, best, work / "spectrum_low.txt")
+    print_figures(record, CYCLES_LOW, "low")
 
 
 if __name__ == "__main__":

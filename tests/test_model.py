@@ -59,6 +59,49 @@ class Spectrum(unittest.TestCase):
             spectrum.sndr(self.tone()[:10], 3)
 
 
+class Distortion(unittest.TestCase):
+    count = 2048
+    cycles = 101
+
+    def record(self, cycles, *parts):
+        """A full-scale tone plus (bin, dBc) parts, each at its own phase."""
+        index = numpy.arange(self.count)
+        record = 512 + 511.5 * numpy.sin(2 * math.pi * cycles * index / self.count + 0.3)
+        for number, (frequency, level_db) in enumerate(parts):
+            phase = 2 * math.pi * frequency * index / self.count + 0.7 * number
+            record += 511.5 * 10 ** (level_db / 20) * numpy.cos(phase)
+        return record
+
+    def figures(self, record, cycles):
+        return (spectrum.snr(record, cycles), spectrum.sfdr(record, cycles), spectrum.thd(record, cycles))
+
+    def test_harmonic_above_spur(self):
+        record = self.record(self.cycles, (3 * self.cycles, -60), (700, -70))
+        numpy.testing.assert_allclose(self.figures(record, self.cycles), (70, 60, -60), atol=0.01)
+        sndr, _ = spectrum.sndr(record, self.cycles)
+        self.assertAlmostEqual(sndr, -10 * math.log10(1e-6 + 1e-7), delta=0.01)
+
+    def test_spur_above_harmonic(self):
+        record = self.record(self.cycles, (3 * self.cycles, -70), (700, -60))
+        numpy.testing.assert_allclose(self.figures(record, self.cycles), (60, 60, -70), atol=0.01)
+
+    def test_near_nyquist_folds(self):
+        # the second harmonic of 1021 cycles lands in bin 6 and the third in bin 1015
+        cycles = 1021
+        self.assertEqual(spectrum.harmonic_bins(self.count, cycles)[:4], [6, 1015, 12, 1009])
+        record = self.record(cycles, (2 * cycles, -65), (3 * cycles, -70), (300, -80))
+        thd = 10 * math.log10(10 ** -6.5 + 10 ** -7)
+        numpy.testing.assert_allclose(self.figures(record, cycles), (80, 65, thd), atol=0.01)
+
+    def test_bad_record(self):
+        for record in (None, [], ["512", "x"] * 64, [[512.0]] * 128, self.record(self.cycles)[:40]):
+            for measure in (spectrum.snr, spectrum.sfdr, spectrum.thd):
+                with self.assertRaises(spectrum.SpectrumError):
+                    measure(record, self.cycles)
+        with self.assertRaises(spectrum.SpectrumError):
+            spectrum.thd(self.record(self.cycles), 128)
+
+
 def staircase_values(weights, pedestal, vref=1.4, total=1400.0):
     """Printed values of a block deck whose array has the given weights, for the fit."""
     values = {}

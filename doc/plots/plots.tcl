@@ -56,8 +56,8 @@ foreach corner $corners {
     close $handle
 }
 
-# model records at ff_hot: spectrum, DNL and INL
-foreach name {spectrum.txt linearity.txt} {
+# model records at ff_hot: both spectra, DNL and INL
+foreach name {spectrum.txt spectrum_low.txt linearity.txt} {
     set path [file join $records spec model_records ff_hot $name]
     if {![file readable $path]} {
         error "plots: cannot read $path"
@@ -97,6 +97,9 @@ set key off
 set xrange \[0:1.02\]
 set yrange \[-130:5\]
 plot '[file join $work spectrum.txt]' using 1:2 with lines linewidth 0.5
+set output '[file join $here spectrum_low.png]'
+set title 'Model at ff\\_hot, 16384 points, 0.20007 MHz full-scale tone, trimmed'
+plot '[file join $work spectrum_low.txt]' using 1:2 with lines linewidth 0.5
 set output '[file join $here linearity.png]'
 set title 'Model at ff\\_hot, DNL and INL after endpoint fit, noise off'
 set xlabel 'code'
@@ -108,4 +111,4 @@ plot '[file join $work linearity.txt]' using 1:2 with lines title 'DNL', \\
      '' using 1:3 with lines title 'INL'"
 close $script
 exec gnuplot [file join $work plots.gp]
-puts "plots: wrote feedthrough.png, dc_error.png, spectrum.png and linearity.png in $here"
+puts "plots: wrote feedthrough.png, dc_error.png, spectrum.png, spectrum_low.png and linearity.png in $here"
