@@ -99,7 +99,10 @@ cwiren outn 0 2f
 .ic v(topp)={vcm} v(topn)={vcm}
 
 .options klu trtol=1 abstol=1e-12 vntol=1e-7
-.tran 2p {tclock+2*half_period+5n} 0 10p
+
+* 10 ns after the measured edge: when the kick leaves the plates only microvolts apart, the
+* comparator takes over 5 ns to decide at ss_cold.
+.tran 2p {tclock+2*half_period+10n} 0 10p
 
 .control
 save v(topp) v(topn) v(comp_clk) v(outp) v(outn) v(vddd) v(xcmp.yp) v(xcmp.yn)

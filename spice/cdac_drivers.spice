@@ -5,38 +5,70 @@
 + hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0 ls vref vdda vss
 
 * Each line must hold as firmly at vref as at ground while the comparator kicks the top plates
-* (50 ps to 1 ns), or a code far from mid-scale turns the common-mode kick into a differential one.
-* So every pfet and nfet pair has equal on-resistance. The gates stay at the logic's vdd levels,
-* where the nfet moves by under 2% over the corners and the pfet by +22% (ss_cold) and -14% (ff_hot).
-* Parallel 0.42 um nfet fingers move by +11% and -9%, which leaves about 7% at the corners.
-* The on pfet's channel also holds its line through the gate, 8 fF more on a 128-unit line than the
-* nfet's. A pfet gate capacitor from the line to vref, inverted only while the line is at ground,
-* makes up the difference.
+* (50 ps to 1 ns), or a code far from mid-scale turns the common-mode kick into a differential one
+* in proportion to the difference of the on pfet's and the on nfet's resistance.
+* No choice of widths makes the two track over 1.62 to 1.98 V and -40 to 85 C, because the pfet
+* runs near its zero-temperature point from vref while the nfet follows its mobility and vdda
+* (ratio 1.42 at ff, 1.98 V, -40 C and 0.69 at ss, 1.62 V, 85 C). So the 128-, 64- and 32-unit
+* halves are four times as strong as settling needs, which cuts the difference by four.
+* The pair is still matched at the sign-off corners. Parallel 0.42 um nfet fingers move with the
+* corners like the pfet (+11% and -9%, where a wide nfet moves under 2% and the pfet +22% and -14%).
+* The on pfet's channel also holds its line through the gate more than the nfet's, so a pfet gate
+* capacitor from the line to vref, inverted only while the line is at ground, makes up the difference.
+* Two inverters on vdda drive the gates of these halves, so the logic sees 2 fF instead of 15 fF.
+* Their pfets are high-Vt, because a standard pfet at l 0.15 leaks about 52 nA per um at ff_hot with
+* vdda across it, and half of them sit that way in power-down. The final gates swing to vdda, which
+* keeps each off pfet at least 0.2 V beyond its source at vref.
 
 * 128-unit halves, 0.34 pF
-* 390 ohm each way at tt; 0.25 LSB in 1.4 ns at ss_cold
-xphi7 hi7 c_hi7 vref vref sky130_fd_pr__pfet_01v8 w=12.2 l=0.15 ad=3.538 as=3.538 pd=24.98 ps=24.98
-xnhi7 hi7 c_hi7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6
-xchi7 vref hi7 vref vref sky130_fd_pr__pfet_01v8 w=3 l=0.65 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xplo7 lo7 c_lo7 vref vref sky130_fd_pr__pfet_01v8 w=12.2 l=0.15 ad=3.538 as=3.538 pd=24.98 ps=24.98
-xnlo7 lo7 c_lo7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6
-xclo7 vref lo7 vref vref sky130_fd_pr__pfet_01v8 w=3 l=0.65 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 98 ohm each way at tt; 0.25 LSB in 0.85 ns at ss_cold, gate inverters included
+xahi7p hi7_a c_hi7 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ 1.26 um: 0.11 ns into the second inverter at ss_cold
+xahi7n hi7_a c_hi7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: four to six times the high-Vt pfet's drive per um
+xbhi7p hi7_g hi7_a vdda vdda sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 6 um: the 62 fF of gates up in 0.2 ns at ss_cold
+xbhi7n hi7_g hi7_a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 1.5 um: the same gates down in 0.14 ns
+xphi7 hi7 hi7_g vref vref sky130_fd_pr__pfet_01v8 w=12.2 l=0.15 ad=3.538 as=3.538 pd=24.98 ps=24.98 m=4  $ 4 x 12.2 um: the nfets' on-resistance
+xnhi7 hi7 hi7_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=24  $ 24 fingers: a quarter of the 390 ohm that settling needs
+xchi7 vref hi7 vref vref sky130_fd_pr__pfet_01v8 w=3 l=0.65 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2  $ 2 x 3 um: least kick at tt once the gates sit on the inverters
+xalo7p lo7_a c_lo7 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xalo7n lo7_a c_lo7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xblo7p lo7_g lo7_a vdda vdda sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xblo7n lo7_g lo7_a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xplo7 lo7 lo7_g vref vref sky130_fd_pr__pfet_01v8 w=12.2 l=0.15 ad=3.538 as=3.538 pd=24.98 ps=24.98 m=4
+xnlo7 lo7 lo7_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=24
+xclo7 vref lo7 vref vref sky130_fd_pr__pfet_01v8 w=3 l=0.65 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
 
 * 64-unit halves, half the width
-xphi6 hi6 c_hi6 vref vref sky130_fd_pr__pfet_01v8 w=6.15 l=0.15 ad=1.784 as=1.784 pd=12.88 ps=12.88
-xnhi6 hi6 c_hi6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3
-xchi6 vref hi6 vref vref sky130_fd_pr__pfet_01v8 w=1.5 l=0.65 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xplo6 lo6 c_lo6 vref vref sky130_fd_pr__pfet_01v8 w=6.15 l=0.15 ad=1.784 as=1.784 pd=12.88 ps=12.88
-xnlo6 lo6 c_lo6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3
-xclo6 vref lo6 vref vref sky130_fd_pr__pfet_01v8 w=1.5 l=0.65 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xahi6p hi6_a c_hi6 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xahi6n hi6_a c_hi6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbhi6p hi6_g hi6_a vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbhi6n hi6_g hi6_a vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xphi6 hi6 hi6_g vref vref sky130_fd_pr__pfet_01v8 w=6.15 l=0.15 ad=1.784 as=1.784 pd=12.88 ps=12.88 m=4
+xnhi6 hi6 hi6_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12
+xchi6 vref hi6 vref vref sky130_fd_pr__pfet_01v8 w=1.5 l=0.65 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2
+xalo6p lo6_a c_lo6 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xalo6n lo6_a c_lo6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xblo6p lo6_g lo6_a vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xblo6n lo6_g lo6_a vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xplo6 lo6 lo6_g vref vref sky130_fd_pr__pfet_01v8 w=6.15 l=0.15 ad=1.784 as=1.784 pd=12.88 ps=12.88 m=4
+xnlo6 lo6 lo6_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12
+xclo6 vref lo6 vref vref sky130_fd_pr__pfet_01v8 w=1.5 l=0.65 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2
 
 * 32-unit halves
-xphi5 hi5 c_hi5 vref vref sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xnhi5 hi5 c_hi5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xchi5 vref hi5 vref vref sky130_fd_pr__pfet_01v8 w=1 l=0.65 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xplo5 lo5 c_lo5 vref vref sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xnlo5 lo5 c_lo5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xclo5 vref lo5 vref vref sky130_fd_pr__pfet_01v8 w=1 l=0.65 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* second inverter a third of the 128-unit one, for 21 fF of gates
+xahi5p hi5_a c_hi5 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xahi5n hi5_a c_hi5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbhi5p hi5_g hi5_a vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbhi5n hi5_g hi5_a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xphi5 hi5 hi5_g vref vref sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 m=4
+xnhi5 hi5 hi5_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
+xchi5 vref hi5 vref vref sky130_fd_pr__pfet_01v8 w=1 l=0.65 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xalo5p lo5_a c_lo5 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xalo5n lo5_a c_lo5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xblo5p lo5_g lo5_a vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xblo5n lo5_g lo5_a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xplo5 lo5 lo5_g vref vref sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 m=4
+xnlo5 lo5 lo5_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
+xclo5 vref lo5 vref vref sky130_fd_pr__pfet_01v8 w=1 l=0.65 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 
 * 16-unit range halves, tri-stated while tracking
 * Every pfet that touches these lines sits in a vdda well, because the lines follow vin up to 1.6 V.

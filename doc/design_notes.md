@@ -196,3 +196,60 @@ The first CI run with the input cut gave 57.4 dB of model_sndr at ff_hot on mism
 Fix: a cascoded stack now pulls cut to ground while sample is high and lateb still grounds the bottom node, so the latch is reset outright whatever the kick did. Its first version, with 2 um devices gated by sample, raised the largest terminal difference to 1.984 V at tt and 2.133 V at ff_hot through the load on cut and on sample. Gating it from pulldelay instead let the reset's fall kick cutkick below ground through the 9 fF capacitor (2.27 V at ff_hot). With 1 um devices the stack's inner node sat at ground while the top one was kicked above vdda at the start of hold (2.111 V), and tying both inner nodes to vdda through sample shorted vdda to ground in hold (200 uA of power-down current at ff_hot). The final stack ties its lower node to vdda only until lateb rises. It gives 1.976 V at tt, 1.910 V at ss_cold and 2.101 V at ff_hot, 0.40 to 0.43 fC through vin, 23.4 nA of power-down current at ff_hot, and a symmetric staircase on all three samples at ff_hot (`signoff sim` of each bench).
 
 A deck of the block runs rerun by hand with ngspice, without the kit's compatibility mode (ngbehavior=hsa) that signoff and the project's own runs set, gave held levels up to 3.4 mV away from the signoff run on the same sample, and no second-order term. Scratch runs of a signoff deck must keep its start-up file.
+
+## Kick matching broke at the crossed corners (cdac_drivers)
+
+The drivers' match of pfet and nfet on-resistance kept the plates' differential kick at 0.034 to 0.082 mV at the sign-off corners, but `signoff sim` of plate_kick at the crossings of sweeps/crossings.toml (schematic) gave 0.482 mV at ff, 1.98 V, -40 C, 0.267 mV at sf and 0.254 mV at ss, 1.62 V, 85 C, against the row's 0.5 mV. With the waveforms written from a copy of the ff, 1.98 V, -40 C run, the figure is set 60 ps after the clock edge. By then the input pair has pulled 2.5 mV of common mode off the plates, and the difference has reached a fifth of that.
+
+The on-resistances of one 128-unit line's devices at 10 mV of drain bias (ngspice .op at each corner) show why no width ratio survives the crossings:
+
+| Corner | pfet, 12.2 um, gate at 0 | nfet, 6 fingers, gate at vdd | Ratio |
+|---|---|---|---|
+| tt | 394 ohm | 387 ohm | 1.02 |
+| ss_cold | 482 ohm | 434 ohm | 1.11 |
+| ff_hot | 339 ohm | 353 ohm | 0.96 |
+| ff, 1.98 V, -40 C | 366 ohm | 258 ohm | 1.42 |
+| ss, 1.62 V, 85 C | 426 ohm | 622 ohm | 0.69 |
+| sf, 1.8 V, 27 C | 446 ohm | 347 ohm | 1.29 |
+| fs, 1.8 V, 27 C | 357 ohm | 438 ohm | 0.82 |
+
+The pfet has 1.4 V of gate drive from vref, close to its zero-temperature point, so going from 85 C to -40 C at ff slows it by 8% while the nfet gets 27% faster. Only the nfet's gate follows vdda. The sign-off corners pair cold with low supply, which hides both effects.
+
+Variants that failed, each a scratch run of the plate_kick deck in a copy of the `signoff sim` run folder with the candidate drivers, at ff, 1.98 V, -40 C and then ss, 1.62 V, 85 C:
+- Ideal switches of equal resistance in both states gave 0.000 mV at both, so the drivers are the only source of the difference in this bench. With the vref side 1.42 times the ground side and no line capacitance they gave 0.922 mV at ff, 1.98 V, -40 C.
+- Every device and gate capacitor of the 128-, 64- and 32-unit halves made 2 and 3 times wider, still driven by the logic, gave 0.294 and 0.151 mV, and 0.213 and 0.107 mV. All halves 3 times wider gave 0.190 and 0.097 mV, and 4 times wider 0.146 mV (first corner only). The 128-unit control pin then carries 31 to 62 fF, while the logic's timing assumes 30 fF on each control pin.
+- A linear capacitor from each line to ground of 25%, 50% and 100% of the line's own array capacitance gave 0.273 and 0.172 mV, 0.200 mV (first corner only), and 0.183 and 0.142 mV. It only slows the fast part of the kick, while the part over 0.1 to 1 ns still sees the resistance difference, and at 100% it doubles the line's reference charge and its settling time. With the devices twice as wide, 25% and 50% gave 0.192 and 0.147 mV (first corner only).
+- Four times the devices behind vdda inverters, with four times the gate capacitors, gave 0.162 and 0.082 mV, and without gate capacitors 0.174 and 0.089 mV. Two of the old gate capacitors gave 0.166 and 0.086 mV and the least kick at tt (0.005 mV, against 0.012 mV with four and 0.024 mV with none), so we kept two. In an earlier cut with smaller gate inverters, making the 8- to 1-unit halves three times wider as well only moved the first corner from 0.159 to 0.151 mV, so they stay as they were.
+- Standard pfets at l 0.15 in the gate inverters leak 52 nA per um at ff_hot with 1.98 V across them (.op of one device), and half of them sit that way in power-down. High-Vt pfets leak 0.07 nA per um and drive 55 uA per um at ss_cold against 81 uA.
+
+Fix: the 128-, 64- and 32-unit halves are four times as strong as before, 98 ohm each way at tt on a 128-unit line, which cuts the resistance difference by four at every corner. Their nfets keep the 0.42 um fingers, so the pair is still matched at the sign-off corners. Two inverters on vdda, with high-Vt pfets, drive each line's final gates, so the control pins get lighter instead of heavier. The range halves, the small halves and the single unit are unchanged. The differential share of the common-mode kick fell from 8.8% to 3.2% at ff, 1.98 V, -40 C and from 10.4% to 4.0% at ss, 1.62 V, 85 C, so it scales with whatever kick the comparator leaves.
+
+| plate_kick, kick_diff_decided_mv, `signoff sim`, schematic | Before | After |
+|---|---|---|
+| tt | 0.034 mV | 0.005 mV |
+| ss_cold | 0.082 mV | 0.027 mV |
+| ff_hot | 0.063 mV | 0.023 mV |
+| ff, 1.98 V, -40 C | 0.482 mV | 0.166 mV |
+| sf, 1.8 V, 27 C | 0.267 mV | 0.092 mV |
+| ss, 1.62 V, 85 C | 0.254 mV | 0.086 mV |
+| fs, 1.8 V, 27 C | 0.184 mV | 0.062 mV |
+| ff, 1.62 V, 85 C | 0.154 mV | 0.054 mV |
+| ss, 1.62 V, -40 C, RC low | 0.083 mV | 0.026 mV |
+| ff, 1.98 V, 85 C, RC high | 0.065 mV | 0.025 mV |
+
+The same bench with the codes swapped, from copies of the ff, 1.98 V, -40 C and ss, 1.62 V, 85 C runs, flipped the sign and kept the size within 0.001 mV. With so little difference left, the comparator at ss_cold decided 5.2 ns after the edge, after the run had already ended, so the decision figure failed to measure. The bench now runs for 10 ns after the clock edge.
+
+The other duties were checked in scratch runs of one side's drivers and array, with the plate floating and the 128-unit half's control driven by the logic's inv_1:
+
+| Figure | Before | After |
+|---|---|---|
+| 128-unit half to 0.25 LSB of the plate, slower edge, ss_cold | 1.40 ns | 0.85 ns |
+| Control pin capacitance of the 128-, 64- and 32-unit halves, tt | 15.4, 7.7, 5.3 fF | 2.0, 1.5, 1.5 fF |
+| vref charge for one up and down cycle of a 128-unit half, tt | 389 fC | 450 fC |
+| vdda charge for the same cycle, tt | 0 fC | 142 fC |
+| Peak vref current on a 128-unit edge, tt | 0.59 mA | 1.83 mA |
+| One side's drivers in power-down, vdda plus vref, ff_hot | 1.31 nA | 2.15 nA |
+
+The 64- and 32-unit halves add 32 fC and 21 fC of vref charge and 72 fC and 50 fC of vdda charge per cycle at tt. Each of the three bits cycles two halves in every conversion (one side's vref half down, the other side's ground half up, and both back at sampling), so the drivers add 0.45 uA of reference current and 1.06 uA of vdda current at 2 MS/s and tt. That would take dc_sweep's 9.48 uA to about 11.0 uA, against 70 uA (+1.35 uA at ss_cold, +1.66 uA at ff_hot), while the logic's current falls by about 0.2 uA. dc_sweep was not rerun. The power-down current rises by about 1.7 nA at ff_hot. Every edge of these halves now draws three times the peak current from vref, which matters once vref comes from a real source instead of the benches' ideal one.
+
+range_tracking kept its figures. `signoff sim` gave a range error of 0.018, 0.021, 0.018 and 0.008 mV at tt, ss_cold, ff_hot and ff, 1.98 V, -40 C, and a re-enable margin of 0.323, 0.581, 0.213 and 0.208 ns. The CI run of commit 97a112b gave the same at the first three corners, and a copy of the last run with the old drivers gave 0.009 mV and 0.208 ns. model_match at ff_hot (`signoff sim`, before and after) no longer decides against the plates (0.133 mV, 2 of 100, before). Its code difference went from 0 to 1 LSB at -0.57 V, where the transistor code moved from 307 to dc_sweep's 306. Its step asymmetry went from 0.373% to 0.396% against the row's 0.4%, but the same staircase deck without device bypass and at trtol 1 gives 0.393% before and 0.390% after. So the rise is the solver's step error on the floating plates, and both designs sit close to the row, as the note on the plate capacitance explains. At ff, 1.98 V, -40 C model_match (`signoff sim` of sweeps/crossings.toml) decided against 0.293 mV before (2 of 100) and 0.280 mV after (3 of 100). The large ones are among the last two decisions of the frames at the ends of the range (±1.33 V before, ±1.40 V after). There the plates stayed 0.2 to 0.29 mV apart through the whole integration, and after the change the kick moved them by only 0.08 mV. That part belongs to the comparator at this crossing, not to the drivers.
