@@ -59,7 +59,7 @@ The project's own rows, held at every corner unless a corner is named:
 | core_feedthrough, sampler_core alone in hold (signoff/sampler_core.toml) | at most -72 dB | -76.5 dB | ss_cold (tt -94.1, ff_hot -93.1) | met on the extracted core |
 | core_single_minimum, the same against trim code | at most 1 | 1 | every corner | met on the extracted core |
 
-The figures assume 100 ohm sources on vinp and vinn. At the sampling instant each bootstrap draws 0.40 to 0.43 fC through its own vin pin once its pull-down starts, and 1.5 to 1.6 fC counted from sample's falling edge, which includes the cut of its input nfet. The model's SNDR stretch is met at ss_cold and missed by 0.2 to 0.7 dB at ff_hot, where the comparator's noise estimate (0.52 mV rms) is the largest term after quantisation. bootstrap_stress cannot be met at a 1.98 V corner as defined, because its limit equals vdda and every rail-to-rail edge overshoots its rail. It carries the records of its four attempts (doc/attempts/) and stays printed as unmet. The comparator noise is an estimate from .noise of the integration phase, because ngspice devices are silent in transient, and the model's noise term is that estimate. The four planted faults are caught: a longer comparator tail fails comparator_delay (16.8 ns in a `signoff sim` run at ss_cold), bit 0's feed line run along the top plate fails core_single_minimum, the single ls unit left on vss fails sndr_model and the single unit raised on the wrong side fails logic_bench. The datasheet (doc/datasheet.md) has the figures of every corner, code and sample, the model's values, its long records and the logic's timing. doc/design_review.rst keeps the reviews, and doc/design_notes.md every design failure met so far.
+The figures assume 100 ohm sources on vinp and vinn. At the sampling instant each bootstrap draws 0.40 to 0.43 fC through its own vin pin once its pull-down starts, and 1.5 to 1.6 fC counted from sample's falling edge, which includes the cut of its input nfet. The model's SNDR stretch is met at ss_cold and missed by 0.2 to 0.7 dB at ff_hot, where the comparator's noise estimate (0.52 mV rms) is the largest term after quantisation. bootstrap_stress cannot be met at a 1.98 V corner as defined, because its limit equals vdda and every rail-to-rail edge overshoots its rail. It carries the records of its four attempts (doc/attempts/) and stays printed as unmet. The comparator noise is an estimate from .noise of the integration phase, because ngspice devices are silent in transient, and the model's noise term is that estimate. The four planted faults are caught: a longer comparator tail fails comparator_delay (16.7 ns in a `signoff sim` run at ss_cold), bit 0's feed line run along the top plate fails core_single_minimum, the single ls unit left on vss fails sndr_model and the single unit raised on the wrong side fails logic_bench. The datasheet (doc/datasheet.md) has the figures of every corner, code and sample, the model's values, its long records and the logic's timing. doc/design_review.rst keeps the reviews, and doc/design_notes.md every design failure met so far.
 
 ## Using it
 

@@ -196,3 +196,46 @@ The first CI run with the input cut gave 57.4 dB of model_sndr at ff_hot on mism
 Fix: a cascoded stack now pulls cut to ground while sample is high and lateb still grounds the bottom node, so the latch is reset outright whatever the kick did. Its first version, with 2 um devices gated by sample, raised the largest terminal difference to 1.984 V at tt and 2.133 V at ff_hot through the load on cut and on sample. Gating it from pulldelay instead let the reset's fall kick cutkick below ground through the 9 fF capacitor (2.27 V at ff_hot). With 1 um devices the stack's inner node sat at ground while the top one was kicked above vdda at the start of hold (2.111 V), and tying both inner nodes to vdda through sample shorted vdda to ground in hold (200 uA of power-down current at ff_hot). The final stack ties its lower node to vdda only until lateb rises. It gives 1.976 V at tt, 1.910 V at ss_cold and 2.101 V at ff_hot, 0.40 to 0.43 fC through vin, 23.4 nA of power-down current at ff_hot, and a symmetric staircase on all three samples at ff_hot (`signoff sim` of each bench).
 
 A deck of the block runs rerun by hand with ngspice, without the kit's compatibility mode (ngbehavior=hsa) that signoff and the project's own runs set, gave held levels up to 3.4 mV away from the signoff run on the same sample, and no second-order term. Scratch runs of a signoff deck must keep its start-up file.
+
+## Comparator noise short of the SNDR stretch, and its kick at crossed corners (comparator)
+
+With the tail held at vdda in reset, the noise estimate was 0.438, 0.349 and 0.511 mV rms at tt, ss_cold and ff_hot (`signoff sim` of comparator_noise, schematic), and the model's SNDR stretch was missed at ff_hot. The 8/0.4 pair worked in moderate inversion with its tail near 0.2 V, and the x nodes took only 21 fC from the tail over the integration at ff_hot. Less noise needs more integrated charge for each unit of the pair's gm, and a wider pair with more charge draws more charge from the floating plates as well. The kick was already the weak point at the crossed corners: 0.48 mV of differential change at ff_cold_high, 0.27 mV at sf_typical and 0.25 mV at ss_hot_low (`signoff sim` of plate_kick on the crossings, schematic). The waveforms of that run put the peak 0.05 ns after the clock edge. The MOS tail capacitor is off while the tail is near vdda, so the tail dropped by 0.8 V within 0.1 ns, and the lines held at vref and at ground followed that fast step differently. A smaller second peak came as the pair's channel formed at the end of the tail's fall.
+
+Fix:
+- Noise: the pair is 10/0.32 um, the same gate area, with a 10 fF MOS capacitor on each x node and a 0.55/0.4 tail. At ff_hot the tail now delivers 45 fC over the integration at 55 uA.
+- Tail: a 22 fF MIM capacitor replaces the MOS one, so the tail falls at an even rate from vdda, to 0.2 V in about 0.6 ns at tt.
+- Kick: a ramp node is pulled from ground to vdda by a 1.4/0.4 pfet on its own 22 fF MIM capacitor, switched by its own inverter on clk so that it starts with the tail. A 4.8 fF MIM capacitor from the ramp to each input returns the charge that the pair draws. Both capacitors are linear and the ramp sits at ground in reset, so the plates' capacitance still does not depend on their levels. On the comparator alone with two ideal 1.45 pF plates at tt (a scratch deck), the common-mode kick to the decision was -6.7 mV without the ramp and under 1 mV with it.
+- Drains: two 0.42 um pfets hold the pair's drains at vdda in reset. The cascodes alone leave them a threshold below vdda, so a plate near 1.6 V kept its device at the edge of conduction from the drain side. In a scratch run of model_match's staircase deck at ff_hot, the 128-unit halves of the old comparator stepped 0.37% further down than up, and 0.15% with only the drain pfets added. So the residual asymmetry was this conduction, not the depletion capacitance that the entry on plate capacitance assumed.
+
+| Figure (`signoff sim`, schematic) | Corner | Before | After |
+|---|---|---|---|
+| comparator_noise, noise_estimate_mv_rms | tt, ss_cold, ff_hot | 0.438, 0.349, 0.511 | 0.300, 0.247, 0.351 |
+| comparator_delay, t_decide_ns | tt, ss_cold, ff_hot | 2.59, 3.16, 2.22 | 2.50, 3.21, 2.06 |
+| comparator_delay, i_decide_ua | tt, ss_cold, ff_hot | 4.42, 3.62, 5.61 | 6.07, 5.65, 6.86 |
+| comparator_offset, sigma of 30 seeds (mV) | tt, ss_cold, ff_hot | 3.30, 3.28, 3.25 | 3.41, 3.39, 3.42 |
+| plate_kick, kick_common_mv | tt, ss_cold, ff_hot | -4.26, -2.73, -6.75 | -0.92, -0.87, -2.81 |
+| plate_kick, kick_diff_decided_mv | tt, ss_cold, ff_hot | 0.034, 0.082, 0.063 | 0.037, 0.043, 0.046 |
+| plate_kick, kick_diff_decided_mv | ff_cold_high, sf_typical, ss_hot_low | 0.482, 0.267, 0.254 | 0.171, 0.155, 0.146 |
+| plate_kick, kick_diff_decided_mv | fs_typical, ff_hot_low, ss_passives_low, ff_passives_high | 0.184, 0.154, 0.083, 0.065 | 0.092, 0.082, 0.061, 0.063 |
+| model_match, step_asymmetry_pct | tt, ss_cold, ff_hot | 0.37 at ff_hot | 0.151, 0.123, 0.158 |
+| model_match, decision_against_max_mv | tt, ss_cold, ff_hot | 0, 0, 0.133 | 0, 0, 0 |
+| model_match, code_neg_fs and code_pos_fs | ff_hot | 8, 1015 | 5, 1018 |
+| test_pin, release_error_lsb | ff_hot | 5.4 | 3.4 |
+| test_pin, pd_current_na | ff_hot | 23.4 | 22.9 |
+| model_sndr, sndr_db over three samples | ff_hot | 59.33 to 59.84 | 60.63 to 60.97 |
+| model_sndr, sndr_db over three samples | ss_cold | 60.73 to 60.75 | 61.15 to 61.32 |
+
+The before column is our `signoff sim` runs of the previous comparator, except for step asymmetry (the scratch staircase run above) and the model_match, test_pin and model_sndr figures, which are from the CI run of commit 97a112b. The 30 offset seeds are drawn per device in the order of the netlist, so any change of the netlist moves the figure by several percent. Seeds 31 to 120 at tt (scratch runs of the comparator_offset deck) gave 2.80 mV for the previous comparator and 2.88 mV for this one.
+
+The cost is plate capacitance. In reset at ff_hot each input now presents 13.7 fF against 7.6 fF (.ac of the comparator alone), and the cancellation capacitor is 4.8 fF of the difference. At 1.4 mV of reach per fF, this moves the reach codes and the released conversion by two to three codes, as the table shows. Note also that plate_kick reads a decision only up to about 4.8 ns after the buffered edge, because its run ends 5 ns after the second edge of the clock source. With equal plates the latch resolves on the kick's residue alone, so a better cancellation decides later. This comparator decides at 4.28 ns at ss_passives_low, and at 3.78 and 3.72 ns at ss_cold and ss_hot_low.
+
+Variants that failed:
+- A 16/0.2 pair alone gave 0.385 mV at ff_hot, but a common-mode kick of -5.4 mV at tt against -4.3 mV (scratch runs of comparator_noise and plate_kick). With the ramp, its 30 seeds gave 3.53 mV at tt against 3.29 mV for a 13/0.25 pair in the same netlist (scratch runs of comparator_offset).
+- A complementary pfet pair on the inputs, its source pulled up during evaluation, cut the kick of the comparator alone only from -7.4 to -5.2 mV at tt. The pfets couple about 0.15 fF per um of width against the nfets' 0.23 fF, and they would follow the nfets poorly at sf and fs.
+- The MIM tail without the ramp, on the final circuit, gave 0.50 mV at ff_cold_high, 0.35 mV at sf_typical and 0.37 mV at ss_hot_low (scratch runs of plate_kick).
+- A ramp switched from the existing clockb inverter started after the tail and gave 0.19 mV at ff_cold_high. At ss_hot_low the latch did not decide within plate_kick's window, so the run printed no figure. A ramp made later and steeper on purpose raised the peak common-mode rate from -4.6 to between -7.9 and -10.9 mV/ns at ff_cold_high (the comparator alone).
+- A slower tail and ramp on 50 fF each gave 0.11 mV at worst, but 4.14 ns at ss_cold, and no decision within the window at ss_cold, ss_hot_low and ss_passives_low. A 0.5/0.4 tail with the final pair gave 0.144 mV at worst, but decided 4.8 ns after the edge at ss_passives_low, at the end of the window.
+- A 13/0.25 pair without the drain pfets gave 0.119 mV at worst, but a step asymmetry of 0.55% at ff_hot (`signoff sim` of model_match). With the drain pfets it met every row, with 0.156 mV at worst, but each input presented 16.8 fF, the reach codes were 3 and 1020 and release_error_lsb was 2.4 LSB at ff_hot (`signoff sim` of model_match and test_pin).
+- An 8/0.4 pair with the drain pfets presented 11.2 fF, but its channel formed within 0.2 ns at the end of the tail's fall, a peak rate of -6 to -7.4 mV/ns at ff_cold_high that the ramp could not follow (the comparator alone).
+- 3 um latch devices in place of 2 um slowed the decision at ss_cold from 3.60 to 3.85 ns, because they load themselves.
+- With a 0.5/0.4 tail and 1/1 integration capacitors, comparator_noise printed -nan at ff_hot. The frozen copy's tail device returned a NaN thermal noise at that bias. The final sizes print a figure at every corner, but a NaN from that device is the first thing to check if the estimate disappears.
