@@ -9,8 +9,12 @@ that brought the model, the production trim and the logic's bench and flow was r
 budget and the interfaces between the model and the transistors, which added M1 to M3. The converter
 that completed the specification was read again as netlists, benches and waveforms, with scratch
 variants of the model's staircase run and of the co-simulated DC sequence, which added S1 to S5, and
-the plan beyond the specification was read by hand calculation, which added T1. The table keeps each
-finding that held, with the fix and the run or test that covers it now.
+the plan beyond the specification was read by hand calculation, which added T1. The landing that
+fixed linearity and the kick was run on cases that no bench ran (crossed corners, split supplies,
+wire on the boosted gates, other source impedances), which added U1 to U11, and the plan for the
+two schematic steps after it was read by hand calculation, which added V1 to V5. The table keeps each
+finding that held, with the fix and the run or test that covers it now. Findings whose fix belongs to
+a later step of the plan are listed once that step has landed.
 
 .. list-table::
    :header-rows: 1
@@ -255,9 +259,10 @@ finding that held, with the fix and the run or test that covers it now.
        x nodes. Every driver's pfet has its nfet's on-resistance, with nfet fingers that track the
        pfet over corners and a gate capacitor that makes up the on pfet's channel. The whole-converter
        decks step at trtol 7, which resolves the slower edge.
-     - Project rows ``plate_kick`` (``plate_kick``, at most 0.5 mV in the first ns at a full-scale code)
-       and ``decision_against`` (``model_match``, at most 0.5 mV), both at every corner; the tests of
-       ``model/decisions.py`` in ``tests/test_model.py``.
+     - Project rows ``plate_kick`` (``plate_kick``, at most 0.5 mV at a full-scale code, now over the
+       window up to the decision, see U2) and ``decision_against`` (``model_match``, at most 0.5 mV),
+       both at every corner and crossing; the tests of ``model/decisions.py`` in
+       ``tests/test_model.py``.
    * - S3
      - ``model_agreement`` sat at its 1 LSB limit at every corner, and the model carried only the
        offset bench's offset.
@@ -279,3 +284,58 @@ finding that held, with the fix and the run or test that covers it now.
      - moderate
      - ``.ci/run`` exports the default it checks.
      - CI on a clean clone run with an empty environment apart from PATH, HOME and PDK_ROOT.
+   * - U1
+     - The modelled SNDR missed the 60 dB stretch on all three ff_hot samples (59.33 to 59.84 dB),
+       because the comparator's noise estimate there was 0.52 to 0.54 mV rms.
+     - serious
+     - The input pair keeps its gate area and becomes shorter and wider (10/0.32 um), each x node
+       carries a 10 fF integration capacitor and the tail current rises, so the pair integrates about
+       twice the charge. A MIM capacitor makes the tail fall evenly, and pfets hold the pair's drains
+       at vdda in reset.
+     - Project row ``comparator_noise_estimate``, tightened from 0.6 to 0.4 mV rms at every corner and
+       crossing; ``sndr_model_stretch`` printed on three samples at ss_cold and ff_hot;
+       ``comparator_delay``, ``comparator_offset`` and ``comparator_offset_corners`` on the new
+       circuit.
+   * - U2
+     - At ff, 1.98 V, -40 C the differential kick reached 0.48 mV against the 0.5 mV row, because the
+       drivers' pfet-to-nfet match holds only where low supply meets cold.
+     - serious
+     - The comparator returns the pair's gate charge to the plates through a MIM capacitor on each
+       input from a ramp that rises as the tail falls, which cuts the common-mode kick three to
+       seven times. The 128-, 64- and 32-unit halves' drivers are four times as strong, behind
+       inverters on vdda, which divides whatever resistance difference the corners leave by four.
+     - ``plate_kick`` and ``decision_against`` at every corner and, in ``make crossings``, at every
+       crossing, with their 0.5 mV rows.
+   * - V1
+     - The noise goes with absolute temperature, so 0.40 mV at 85 C means about 0.26 mV at -40 C, and
+       a pair of larger area to reach it would raise the 128-unit halves' 0.37% step asymmetry past
+       0.4%.
+     - serious
+     - The noise is budgeted at 85 C, and the pair keeps its area. The asymmetry came mostly from the
+       pair's drains sitting a threshold below vdda in reset, which left a plate near 1.6 V at the edge
+       of conduction; pfets now lift the drains to vdda.
+     - Project row ``step_asymmetry`` (``model_match``, at most 0.4% at every corner).
+   * - V2
+     - The noise bench divided by an integration time read from the transient, so a tail that ramps
+       through the window would read as up to 0.7 of its true noise, and ``plate_kick`` read only the
+       first nanosecond of an integration that may run 2 to 4 ns.
+     - serious
+     - The integration time is the tail device's charge over the window divided by the frozen copy's
+       full tail current. ``plate_kick`` counts every change until regeneration starts and any change
+       against the decision until the latch has split by a tenth of the supply.
+     - ``comparator_noise`` prints both times; ``plate_kick`` prints the integration and decision
+       windows. The design notes give both windows on the comparator before this change.
+   * - V3
+     - 0.40 mV of noise would leave the stretch within the model's own 0.3 dB seed scatter at ff_hot.
+     - serious
+     - The comparator is designed for about 0.35 mV at ff_hot.
+     - ``sndr_model_stretch`` on every sample at both corners; the datasheet gives SNR, SFDR and THD of
+       each sample beside its SNDR.
+   * - V4
+     - The crossing rows of this step need ``make crossings`` to run whole, and on 8 cores four of its
+       seven dc_sweep runs stopped on a part's 30-minute limit.
+     - serious
+     - ``make crossings`` runs three benches at a time on 8 cores, and the range points moved from a
+       five-frame dc_sweep part to ``model_match``'s co-simulated sequence. CI keeps to 30 minutes
+       and 180 CPU minutes.
+     - The ``make crossings`` run named in the datasheet, and the README's CPU table.

@@ -296,3 +296,13 @@ The other duties were checked in scratch runs of one side's drivers and array, w
 The 64- and 32-unit halves add 32 fC and 21 fC of vref charge and 72 fC and 50 fC of vdda charge per cycle at tt. Each of the three bits cycles two halves in every conversion (one side's vref half down, the other side's ground half up, and both back at sampling), so the drivers add 0.45 uA of reference current and 1.06 uA of vdda current at 2 MS/s and tt. That would take dc_sweep's 9.48 uA to about 11.0 uA, against 70 uA (+1.35 uA at ss_cold, +1.66 uA at ff_hot), while the logic's current falls by about 0.2 uA. dc_sweep was not rerun. The power-down current rises by about 1.7 nA at ff_hot. Every edge of these halves now draws three times the peak current from vref, which matters once vref comes from a real source instead of the benches' ideal one.
 
 range_tracking kept its figures. `signoff sim` gave a range error of 0.018, 0.021, 0.018 and 0.008 mV at tt, ss_cold, ff_hot and ff, 1.98 V, -40 C, and a re-enable margin of 0.323, 0.581, 0.213 and 0.208 ns. The CI run of commit 97a112b gave the same at the first three corners, and a copy of the last run with the old drivers gave 0.009 mV and 0.208 ns. model_match at ff_hot (`signoff sim`, before and after) no longer decides against the plates (0.133 mV, 2 of 100, before). Its code difference went from 0 to 1 LSB at -0.57 V, where the transistor code moved from 307 to dc_sweep's 306. Its step asymmetry went from 0.373% to 0.396% against the row's 0.4%, but the same staircase deck without device bypass and at trtol 1 gives 0.393% before and 0.390% after. So the rise is the solver's step error on the floating plates, and both designs sit close to the row, as the note on the plate capacitance explains. At ff, 1.98 V, -40 C model_match (`signoff sim` of sweeps/crossings.toml) decided against 0.293 mV before (2 of 100) and 0.280 mV after (3 of 100). The large ones are among the last two decisions of the frames at the ends of the range (±1.33 V before, ±1.40 V after). There the plates stayed 0.2 to 0.29 mV apart through the whole integration, and after the change the kick moved them by only 0.08 mV. That part belongs to the comparator at this crossing, not to the drivers.
+
+## Noise estimate took its window from the clock and its sweep from a coarse grid (comparator_noise)
+
+The noise bench divided the .noise density of the frozen copy, taken at its full tail current, by twice a window read from the transient. A tail that ramps through that window integrates less charge than the window suggests, so a slower tail would have read as less noise. The window now counts as the tail device's charge over the window divided by the frozen copy's tail current. The comparator's vss pin could not serve as the probe, because it also returns the junction currents of the falling x and y nodes: at tt it carried 18 uA in the window against 36 uA through the tail device (a copy of the `signoff sim` run folder with the device currents saved). So the bench reads the tail device's own current. On the comparator of that time the two windows agreed within 0.2% (0.560 against 0.559 ns at tt, 0.669 against 0.668 ns at ss_cold, 0.489 against 0.489 ns at ff_hot), as expected of a tail at its full current through the window.
+
+The .noise sweep at 40 points a decade ends at its last point below the bandwidth and integrates coarsely. The same deck at tt (copies of the run folder) gave 0.4625, 0.4481, 0.4397 and 0.4377 mV at 20, 40, 100 and 200 points a decade, and NaN at 1000. The sweep now takes 200 points a decade, which moved that comparator's estimates from 0.448, 0.349 and 0.520 mV to 0.438, 0.349 and 0.511 mV at tt, ss_cold and ff_hot.
+
+## plate_kick's decision window read the latch's own regeneration (plate_kick)
+
+With its row moved from the first nanosecond to the window up to the decision (latch nodes split by a tenth of the supply), plate_kick gave 0.72 mV at ff_hot on the comparator of that time, against 0.063 mV in the first nanosecond (`signoff sim`, schematic). The plates' difference, written from a copy of that run, stayed within 0.045 mV until the latch nodes began to split, and then grew with the split at about 0.4% of it (0.17 mV at a split of 43 mV, 0.74 mV at 190 mV), always in the direction that the latch was deciding. That is the regeneration pulling the plates apart through the pair, which helps the decision under way and cannot turn it. The window now counts every change of the difference until the latch nodes' mean has fallen a quarter of the supply, where regeneration starts (the noise bench's end of integration), and from there to the decision only a change against the decision. On the same comparator that gave 0.034, 0.082 and 0.063 mV at tt, ss_cold and ff_hot.
