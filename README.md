@@ -70,9 +70,9 @@ The figures assume 100 ohm sources on vinp and vinn. At the sampling instant eac
 | `make layout` | Draws sampler_core in Magic and writes build/layout/sampler_core.gds. |
 | `make -j4 test` | Everything CI runs: generated sources, unit tests, the logic tests in Icarus, the flow, the layout, and `signoff run` on every configuration in signoff/. This is the test command that `.ci/run` calls. |
 | `make trim` | Block runs at CORNER (default tt), the production trim on the model and the model's near-Nyquist tone (the model_sndr bench). |
-| `make records` | Long model records outside CI (sweeps/model_records.toml): full-code DNL and INL, a 16384-point spectrum, and feedthrough over temperature with the code trimmed at 27 C. |
+| `make records` | Long model records outside CI (sweeps/model_records.toml): full-code DNL and INL, 16384-point spectra of a near-Nyquist tone and of a 0.2 MHz tone, and feedthrough over temperature with the code trimmed at 27 C. |
 | `make -j2 tight-codes` | dc_sweep_tight (reltol 1e-5) at tt and ff_hot, whose codes are recorded beside dc_sweep's. |
-| `make crossings` | Each block's shortest bench at seven crossed corners (sweeps/crossings.toml, about 240 CPU minutes), outside CI. |
+| `make crossings` | Each block's shortest bench, dc_sweep and model_match at seven crossed corners (sweeps/crossings.toml, about 310 CPU minutes, an hour on 8 cores with three benches at a time), outside CI. |
 | `make reltol-check` | The whole converter at ss_cold, timed, and again with a tenfold tighter reltol. |
 | `make plots` | The datasheet's plots from the last `signoff run` and `make records` (needs gnuplot, Debian's gnuplot-nox). |
 
