@@ -336,6 +336,11 @@ a later step of the plan are listed once that step has landed.
        seven dc_sweep runs stopped on a part's 30-minute limit.
      - serious
      - ``make crossings`` runs three benches at a time on 8 cores, and the range points moved from a
-       five-frame dc_sweep part to ``model_match``'s co-simulated sequence. CI keeps to 30 minutes
-       and 180 CPU minutes.
+       five-frame dc_sweep part to ``model_match``'s co-simulated sequence.
      - The ``make crossings`` run named in the datasheet, and the README's CPU table.
+   * - W1
+     - Datasheet and README gave the comparator's and drivers' earlier figures, and a logic current
+       of cells without junction capacitance as whole.
+     - moderate
+     - Figures from one named CI run; logic figures marked lower bounds.
+     - Run names in the tables.

@@ -16,20 +16,20 @@ Both inputs are sampled on the top plates of two 512-unit cap_mim_m3_1 arrays by
 
 ## Results
 
-Every figure below is from the CI run of commit 97a112b (`.ci/run` on a clean clone with an empty environment apart from PATH, HOME and PDK_ROOT, `signoff run` on both configurations), unless a row names the model. sampler_core is its C-only extraction from layout/sampler_core.tcl, the logic is its routed netlist from the stock OpenROAD flow, and every other block is its schematic with estimated wire loads. Worst means worst over the corners tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C), and over three mismatch samples where a row has them. `signoff run signoff/sampler_core.toml` ends SIGNOFF PASS, and `signoff run signoff/sar_adc.toml` ends SIGNOFF OPEN with only the two bootstrap-stress rows below open, both shown out of reach.
+Every figure below is from the CI run of 2026-12-22 (`.ci/run` on a clean clone with an empty environment apart from PATH, HOME and PDK_ROOT, `signoff run` on both configurations) on the circuit of commit d42da20, which the later commits change only in documents, unless a row names the model. sampler_core is its C-only extraction from layout/sampler_core.tcl, the logic is its routed netlist from the stock OpenROAD flow, and every other block is its schematic with estimated wire loads. Worst means worst over the corners tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C), and over three mismatch samples where a row has them. `signoff run signoff/sampler_core.toml` ends SIGNOFF PASS, and `signoff run signoff/sar_adc.toml` ends SIGNOFF OPEN with only the two bootstrap-stress rows below open, both shown out of reach.
 
 | Row of the specification | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| feedthrough_trimmed, best trim code | at most -72 dB | -89.3 dB | ss_cold (tt -94.3, ff_hot -91.9), code 8 | met on the extracted core |
+| feedthrough_trimmed, best trim code | at most -72 dB | -89.4 dB | ss_cold (tt -94.3, ff_hot -91.9), code 8 | met on the extracted core |
 | feedthrough_trimmed_typical (stretch) | at most -80 dB | -94.3 dB | tt | met on the extracted core |
 | conversion_typical, eight DC inputs after endpoint fit | at most 2 LSB | 0.43 LSB | tt | met |
 | dc_linearity, the same at every corner | at most 2 LSB | 0.43 LSB | every corner | met |
-| supply_current, analog and reference | at most 70 uA | 9.48 uA | tt | met |
-| comparator_delay at 1 mV | at most 6 ns | 3.16 ns | ss_cold | met |
-| comparator_offset, sigma of 30 seeds | at most 6 mV | 3.30 mV | tt | met |
-| sndr_model, trimmed, near-Nyquist tone | at least 58 dB | 59.33 dB | ff_hot sample 2 (ss_cold 60.73 to 60.75) | met on the model |
-| sndr_model_stretch | at least 60 dB | 59.33 dB | ff_hot, all three samples (ss_cold meets it) | missed on the model, stretch |
-| model_agreement, model against transistor codes | at most 1 LSB | 1 LSB | tt and ss_cold (ff_hot 0) | met |
+| supply_current, analog and reference | at most 70 uA | 12.71 uA | tt | met |
+| comparator_delay at 1 mV | at most 6 ns | 3.21 ns | ss_cold | met |
+| comparator_offset, sigma of 30 seeds | at most 6 mV | 3.41 mV | tt | met |
+| sndr_model, trimmed, near-Nyquist tone | at least 58 dB | 60.66 dB | ff_hot sample 1 (ff_hot 60.66 to 60.95, ss_cold 61.06 to 61.20) | met on the model |
+| sndr_model_stretch | at least 60 dB | 60.66 dB | ff_hot sample 1, every sample of both corners above 60 | met on the model, stretch |
+| model_agreement, model against transistor codes | at most 1 LSB | 0 LSB | every corner | met |
 | logic_bench, logic_reset | 0 | 0, 0 | Icarus | met |
 | logic_route, logic_setup_slack, logic_hold_slack | 0, at least 0 ns | 0, 1.909 ns, 0.175 ns | slow for setup, fast for hold, 5% derate | met |
 
@@ -37,29 +37,30 @@ The project's own rows, held at every corner unless a corner is named:
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| reach_negative, code at -1.40 V | at least 1 | 8 | ff_hot | met |
-| reach_positive, code at +1.40 V | at most 1022 | 1015 | ff_hot | met |
+| reach_negative, code at -1.40 V | at least 1 | 5 | ff_hot | met |
+| reach_positive, code at +1.40 V | at most 1022 | 1018 | ff_hot | met |
 | trim_code_range, best trim code | 3 to 12 | 8 | every corner | met |
 | feedthrough_single_minimum | at most 1 | 1 | every corner | met |
-| held_cubic, third-order coefficient of the held difference, staircase with 100 ohm sources | at most 0.2 mV/V3 | 0.062 mV/V3 | ff_hot (tt 0.026, ss_cold 0.008) | met |
+| held_cubic, third-order coefficient of the held difference, staircase with 100 ohm sources | at most 0.2 mV/V3 | 0.060 mV/V3 | ff_hot (tt 0.004, ss_cold 0.033) | met |
 | bootstrap_vin_charge, charge through a bootstrap's vin pin from its pull-down to the gate at vin + 0.4 V | at most 1 fC | 0.43 fC | tt (ss_cold 0.41, ff_hot 0.40) | met |
-| plate_kick, plates' differential change in the first ns of evaluation at a full-scale code | at most 0.5 mV | 0.082 mV | ss_cold (tt 0.034, ff_hot 0.063) | met |
-| decision_against, largest plate difference a decision went against, co-simulated DC sequence | at most 0.5 mV | 0.133 mV | ff_hot, 2 of 100 decisions (tt and ss_cold none) | met |
-| held_feedthrough, held difference per volt of input step in held frames, best code | at most -72 dB | -91.9 dB | ff_hot (code 0: -57.0 dB) | met |
+| step_asymmetry, how much further a 128-unit half steps lowered than the other raised | at most 0.4% | 0.152% | ff_hot (tt 0.133, ss_cold 0.116) | met |
+| plate_kick, plates' differential change from the start of evaluation to the end of integration, or against the decision until the latch splits, at a full-scale code | at most 0.5 mV | 0.019 mV | ss_cold (tt 0.008, ff_hot 0.017) | met |
+| decision_against, largest plate difference a decision went against, co-simulated DC sequence | at most 0.5 mV | 0 | every corner, none of 100 decisions | met |
+| held_feedthrough, held difference per volt of input step in held frames, best code | at most -72 dB | -91.9 dB | ff_hot (code 0: -57.1 dB) | met |
 | held_codes, held frames against the sampled one | at most 1 LSB | 0 | every corner | met |
-| release_conversion, frame after hold_test falls, against the ideal code | 2 to 14 LSB | 5.4 to 11.4 LSB | ff_hot, ss_cold | met |
-| power_down_current, vdda plus vref with rst_n low | at most 250 nA | 23.4 nA | ff_hot (tt 2.9, ss_cold 2.4) | met |
-| comparator_offset_corners, sigma of the same 30 seeds | at most 6 mV | 3.28 mV | ss_cold (ff_hot 3.25) | met |
+| release_conversion, frame after hold_test falls, against the ideal code | 2 to 14 LSB | 3.4 to 10.4 LSB | ff_hot, ss_cold | met |
+| power_down_current, vdda plus vref with rst_n low | at most 250 nA | 24.6 nA | ff_hot (tt 2.5, ss_cold 2.0) | met |
+| comparator_offset_corners, sigma of the same 30 seeds | at most 6 mV | 3.42 mV | ff_hot (ss_cold 3.39) | met |
 | reenable_margin, boosted gate off to range drivers on | at least 0.1 ns | 0.213 ns | ff_hot | met |
 | bootstrap_boost, smallest boost at the end of tracking | at least 1.2 V | 1.38 V | ss_cold | met |
 | range_tracking, range-line error at sampling | at most 1 mV | 0.021 mV | ss_cold | met |
-| comparator_noise_estimate, from .noise | at most 0.6 mV rms | 0.520 mV | ff_hot | met, an estimate |
-| bootstrap_stress, largest terminal difference | at most 1.98 V | 2.101 V | ff_hot (tt 1.975, ss_cold 1.910) | out of reach, pending |
+| comparator_noise_estimate, from .noise | at most 0.4 mV rms | 0.351 mV | ff_hot (tt 0.300, ss_cold 0.247) | met, an estimate |
+| bootstrap_stress, largest terminal difference | at most 1.98 V | 2.101 V | ff_hot (tt 1.976, ss_cold 1.911) | out of reach, pending |
 | bootstrap_stress_cold, the same at ff_hot taken to -40 C | at most 1.98 V | 2.095 V | ff_hot at -40 C | out of reach, pending |
 | core_feedthrough, sampler_core alone in hold (signoff/sampler_core.toml) | at most -72 dB | -76.5 dB | ss_cold (tt -94.1, ff_hot -93.1) | met on the extracted core |
 | core_single_minimum, the same against trim code | at most 1 | 1 | every corner | met on the extracted core |
 
-The figures assume 100 ohm sources on vinp and vinn. At the sampling instant each bootstrap draws 0.40 to 0.43 fC through its own vin pin once its pull-down starts, and 1.5 to 1.6 fC counted from sample's falling edge, which includes the cut of its input nfet. The model's SNDR stretch is met at ss_cold and missed by 0.2 to 0.7 dB at ff_hot, where the comparator's noise estimate (0.52 mV rms) is the largest term after quantisation. bootstrap_stress cannot be met at a 1.98 V corner as defined, because its limit equals vdda and every rail-to-rail edge overshoots its rail. It carries the records of its four attempts (doc/attempts/) and stays printed as unmet. The comparator noise is an estimate from .noise of the integration phase, because ngspice devices are silent in transient, and the model's noise term is that estimate. The four planted faults are caught: a longer comparator tail fails comparator_delay (16.7 ns in a `signoff sim` run at ss_cold), bit 0's feed line run along the top plate fails core_single_minimum, the single ls unit left on vss fails sndr_model and the single unit raised on the wrong side fails logic_bench. The datasheet (doc/datasheet.md) has the figures of every corner, code and sample, the model's values, its long records and the logic's timing. doc/design_review.rst keeps the reviews, and doc/design_notes.md every design failure met so far.
+The figures assume 100 ohm sources on vinp and vinn. At the sampling instant each bootstrap draws 0.40 to 0.43 fC through its own vin pin once its pull-down starts, and 1.5 to 1.6 fC counted from sample's falling edge, which includes the cut of its input nfet. The model's SNDR meets the 60 dB stretch on every sample, by 0.66 dB at the least (ff_hot, sample 1), where the comparator's noise estimate (0.35 mV rms) is the largest term after quantisation. bootstrap_stress cannot be met at a 1.98 V corner as defined, because its limit equals vdda and every rail-to-rail edge overshoots its rail. It carries the records of its four attempts (doc/attempts/) and stays printed as unmet. The comparator noise is an estimate from .noise of the integration phase, because ngspice devices are silent in transient, and the model's noise term is that estimate. The supply current above is that of vdda and vref. The logic's own current (datasheet) comes from the kit's SPICE netlists of the standard cells, which carry no junction or wiring capacitance, and is a lower bound. The four planted faults are caught: a longer comparator tail fails comparator_delay (16.7 ns at ss_cold), bit 0's feed line run along the top plate fails core_single_minimum, the single ls unit left on vss fails sndr_model (53.5 to 54.0 dB) and the single unit raised on the wrong side fails logic_bench. The datasheet (doc/datasheet.md) has the figures of every corner, code and sample, the model's values, its long records and the logic's timing. doc/design_review.rst keeps the reviews, and doc/design_notes.md every design failure met so far.
 
 ## Using it
 
@@ -95,22 +96,22 @@ The project needs the `signoff` command, which is the project's sign-off: it run
 
 ## CPU time
 
-From the CI run of commit 97a112b: `.ci/run` on a clean clone with an empty HOME, alone on the 8 cores of this machine. It passed in 19 minutes 32 seconds and 123 CPU minutes (user plus system time of every process it started), against the 30-minute aim and the plan's ceiling of 200 CPU minutes. The OpenROAD flow took 1.2 minutes while the layout, the unit tests and the drawn core's configuration (15 s) ran beside it, the converter's sign-off checks 14.9 minutes with six jobs, and its planted faults 3.3 minutes after them. Each run of a bench below is its elapsed time in that run, with one ngspice thread a process and up to 9 processes on 8 cores, so it is an upper bound on the run's CPU time.
+From `make -j4 test` of 2026-12-22 on the circuit of commit d42da20, the test command that `.ci/run` calls, in a working tree alone on the 8 cores of this machine. It took 35 minutes 49 seconds and 214 CPU minutes (user plus system time of every process it started), over the 30-minute aim and the plan's ceiling of 200 CPU minutes. The OpenROAD flow took 2.7 minutes while the layout, the unit tests and the drawn core's configuration ran beside it, the converter's sign-off checks 27.3 minutes with six jobs, and its planted faults 5.8 minutes after them. Each run of a bench below is its elapsed time in that run, with one ngspice thread a process and up to 9 processes on 8 cores, so it is an upper bound on the run's CPU time.
 
 | Bench | What it simulates | Time a run |
 |---|---|---|
-| dc_sweep | whole converter, logic on transistors (1701 devices of the routed netlist), three ngspice processes of four, four and three frames | 799 s tt, 838 s ss_cold, 832 s ff_hot |
-| test_pin | analog blocks on transistors, logic in Icarus through d_cosim, 8 frames and 323 ns of power-down | 94 to 100 s |
-| model_match | the same co-simulated converter through dc_sweep's sequence and the range points, the model's block runs and the model | 232 to 272 s |
-| model_sndr | the model's block runs, the production trim and a 2048-point tone on the model, three samples at each of two corners | 87 to 130 s |
-| feedthrough | extracted sampler_core, bootstraps, arrays, drivers, comparator input, all 16 trim codes | 98 to 111 s |
-| bootstrap | both bootstraps, a full-scale tone and two DC inputs | 36 to 58 s (four runs, one at ff_hot taken to -40 C) |
-| range_tracking | sampling network at eight phases of a 0.99 MHz tone | 31 to 51 s |
-| plate_kick | arrays, drivers, comparator and the sampling network in hold, two evaluations | 16 to 26 s |
-| comparator_delay | comparator with flop loads, ss_cold only | 41 s |
-| comparator_offset | bisection of a static input, one seed a run, 30 runs at each of three corners | 1 to 7 s |
-| comparator_noise | .noise of the integration phase | 2 to 3 s |
+| dc_sweep | whole converter, logic on transistors (1701 devices of the routed netlist), three ngspice processes of four, four and three frames | 1248 s tt, 1311 s ss_cold, 1248 s ff_hot |
+| test_pin | analog blocks on transistors, logic in Icarus through d_cosim, 8 frames and 323 ns of power-down | 214 to 234 s |
+| model_match | the same co-simulated converter through dc_sweep's sequence and the range points, the model's block runs and the model | 490 to 509 s |
+| model_sndr | the model's block runs, the production trim and a 2048-point tone on the model, three samples at each of two corners | 227 to 247 s |
+| feedthrough | extracted sampler_core, bootstraps, arrays, drivers, comparator input, all 16 trim codes | 242 to 284 s |
+| bootstrap | both bootstraps, a full-scale tone and two DC inputs | 54 to 61 s (four runs, one at ff_hot taken to -40 C) |
+| range_tracking | sampling network at eight phases of a 0.99 MHz tone | 64 to 67 s |
+| plate_kick | arrays, drivers, comparator and the sampling network in hold, two evaluations | 48 to 51 s |
+| comparator_delay | comparator with flop loads, ss_cold only | 83 s |
+| comparator_offset | bisection of a static input, one seed a run, 30 runs at each of three corners | 3 to 10 s |
+| comparator_noise | .noise of the integration phase | 4 to 5 s |
 | logic_sim, logic_flow | Icarus around the model; the flow's reports | 1 s, 1 s |
-| planted faults | comparator_delay at ss_cold, model_sndr at six runs on the faulted array, logic_sim on the faulted RTL; core_coupling on the faulted layout | 31 s, 54 to 77 s a run (199 s in all), 1 s; in the drawn core's 15 s |
+| planted faults | comparator_delay at ss_cold, model_sndr at six runs on the faulted array, logic_sim on the faulted RTL; core_coupling on the faulted layout | 46 s, 347 s for the six runs, 2 s; 15 s |
 
-The run is set by the three parts of dc_sweep at each corner, and then by the model fault, whose six runs come after the checks. The whole-converter decks step at trtol 7 since the comparator's tail became slower, which costs about a quarter more time a run than trtol 20, and dc_sweep runs as three processes instead of two, so its longest run is four frames. The previous CI runs, of commits 8eb2a3a and f65af90 with two parts at trtol 20, took 30 minutes 57 seconds and 31 minutes 58 seconds for 150 and 144 CPU minutes. `make reltol-check` reran dc_sweep at ss_cold with reltol = 1e-5 before the core was drawn, and `make -j2 tight-codes` reran it at tt and ff_hot before this step's changes (datasheet); every code was the same as at 1e-4.
+The run is set by the three parts of dc_sweep at each corner, whose transient analyses took 959 to 1294 s a part, and then by the model fault, whose six runs come after the checks. The whole-converter decks step at trtol 7. `make reltol-check` reran dc_sweep at ss_cold with reltol = 1e-5 before the core was drawn, and `make -j2 tight-codes` reran it at tt and ff_hot on the synthesised logic before the bootstrap's input cut and the present comparator and drivers (datasheet); every code was the same as at 1e-4.
