@@ -96,7 +96,7 @@ The project needs the `signoff` command, which is the project's sign-off: it run
 
 ## CPU time
 
-From `make -j4 test` of 2026-12-22 on the circuit of commit d42da20, the test command that `.ci/run` calls, in a working tree alone on the 8 cores of this machine. It took 35 minutes 49 seconds and 214 CPU minutes (user plus system time of every process it started), over the 30-minute aim and the plan's ceiling of 200 CPU minutes. The OpenROAD flow took 2.7 minutes while the layout, the unit tests and the drawn core's configuration ran beside it, the converter's sign-off checks 27.3 minutes with six jobs, and its planted faults 5.8 minutes after them. Each run of a bench below is its elapsed time in that run, with one ngspice thread a process and up to 9 processes on 8 cores, so it is an upper bound on the run's CPU time.
+From `make -j4 test` of 2026-12-22 on the circuit of commit d42da20, the test command that `.ci/run` calls, in a working tree alone on the 8 cores of this machine. It took 35 minutes 49 seconds and 214 CPU minutes (user plus system time of every process it started), over the 30-minute aim and the plan's ceiling of 200 CPU minutes. The CI run of 2026-12-22 that the results name, `.ci/run` on a clean clone of the same circuit, gave the same figures in every log and took 40 minutes 40 seconds and 235 CPU minutes. The OpenROAD flow took 2.7 minutes while the layout, the unit tests and the drawn core's configuration ran beside it, the converter's sign-off checks 27.3 minutes with six jobs, and its planted faults 5.8 minutes after them. Each run of a bench below is its elapsed time in that run, with one ngspice thread a process and up to 9 processes on 8 cores, so it is an upper bound on the run's CPU time.
 
 | Bench | What it simulates | Time a run |
 |---|---|---|
